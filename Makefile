@@ -1,0 +1,55 @@
+# ragsensewake build and sign-off
+
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+PYTHON := python3
+CORNER ?= tt
+VDD ?= 1.8
+TEMP ?= 27
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEQ := build/seq/wake_seq.vvp build/seq/wake_seq.spice build/seq/kit_cells.spice
+DECKS := benches/wake_read.sp benches/delay.sp benches/offset.cir benches/standby.sp benches/standby_breakdown.sp benches/energy.sp
+
+# Locked corner of each process
+corner_tt := tt
+corner_ss := ss_cold
+corner_ff := ff_hot
+corner_sf := sf_cold
+corner_fs := fs_hot
+
+.PHONY: all build tables sim latch-offset standby-breakdown test layout model-check datasheet clean
+
+all: build
+
+build: $(SEQ) $(DECKS)
+
+$(SEQ): rtl/wake_seq.sv rtl/build.sh rtl/synth.tcl ragsensewake/seqnet.py
+	bash rtl/build.sh
+
+$(DECKS): benches/make_decks.py
+	$(PYTHON) benches/make_decks.py
+
+tables: build
+	$(PYTHON) -m ragsensewake.tables --out build/tables
+	$(PYTHON) -m ragsensewake.sizing --tables build/tables
+
+sim: build
+	@test -n "$(corner_$(CORNER))" || { echo "make sim: unknown CORNER '$(CORNER)' (tt, ss, ff, sf or fs)"; exit 2; }
+	signoff sim signoff/ragsensewake.toml wake_read --corner $(corner_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
+
+latch-offset: build
+	signoff sim signoff/ragsensewake.toml latch_offset --samples 30 --out build/latch_offset
+
+standby-breakdown: build
+	signoff sim signoff/ragsensewake.toml standby_breakdown --corner ff_hot --out build/standby_breakdown
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+layout model-check datasheet:
+	@echo "make $@: not built yet; see signoff/pending"; exit 2
+
+clean:
+	rm -rf build

@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+# Bench deck generator
+"""Write the bench decks and their read schedules from one cycle plan.
+
+Run from the repository root: python3 benches/make_decks.py
+The decks are committed beside this script. Edit the plan here, never the decks.
+"""
+
+import pathlib
+
+PERIOD = 10.0  # ns, 100 MHz
+EDGE = 0.08  # ns, bench edges
+PD_DELAY = 0.2  # PD is launched just after the rising edge
+PCH_ON, PCH_OFF = 0.05, 2.0
+WL_ON, WL_OFF = 2.5, 5.0
+SAE_ON, SAE_OFF = 6.0, 9.5
+DATA_AT = 0.5
+ROWS = 16
+BENCHES = pathlib.Path(__file__).resolve().parent
+
+
+class Pwl:
+    """A piecewise-linear source that moves between levels with the bench edge."""
+
+    def __init__(self, level="0"):
+        self.points = [(0.0, level)]
+        self.level = level
+
+    def set(self, time, level):
+        if level != self.level:
+            self.points += [(time, self.level), (time + EDGE, level)]
+            self.level = level
+
+    def pulse(self, start, stop, level="{vdd}"):
+        rest = self.level
+        self.set(start, level)
+        self.set(stop, rest)
+
+    def text(self):
+        if len(self.points) == 1:
+            return self.level
+        return "pwl(" + " ".join(f"{time:.3f}n {level}" for time, level in self.points) + ")"
+
+
+def cycle(pd=False, op=None):
+    return {"pd": pd, "op": op}
+
+
+def wake():
+    """Power-down for one cycle, then the cycle in which PD falls."""
+    return [cycle(pd=True), cycle()]
+
+
+def controls(plan, split_driver=False):
+    """Sources for PD, PCH, SAE, the word lines and the write or split drivers, and the read schedule."""
+    pd, pch, sae = Pwl("{vdd}"), Pwl(), Pwl()
+    lines = [Pwl() for _ in range(ROWS)]
+    write_enable, data = Pwl(), Pwl()
+    split_enable, split_disable = Pwl(), Pwl("{vdd}")
+    high_side, low_side = Pwl("{vdd}"), Pwl("{vdd}")
+    schedule = []
+    first_pending = False
+    for index, step in enumerate(plan):
+        start = index * PERIOD
+
+        # power-down, launched from the clock
+        pd.set(start + PD_DELAY, "{vdd}" if step["pd"] else "0")
+        if step["pd"]:
+            first_pending = True
+        if not step["op"]:
+            continue
+        kind, row, bit = step["op"]
+        pch.pulse(start + PCH_ON, start + PCH_OFF)
+
+        # write: word line with the write driver
+        if kind == "write":
+            data.set(start + DATA_AT, "{vdd}" if bit else "0")
+            lines[row].pulse(start + WL_ON, start + WL_OFF)
+            write_enable.pulse(start + WL_ON, start + WL_OFF)
+            continue
+
+        # read: split from a cell or from the split drivers, then SAE
+        if split_driver:
+            if kind == "offset":
+                high_side.set(start + DATA_AT, "{vdd-max(-split,0)}")
+                low_side.set(start + DATA_AT, "{vdd-max(split,0)}")
+            else:
+                high_side.set(start + DATA_AT, "{vdd}" if bit else "{vdd-split}")
+                low_side.set(start + DATA_AT, "{vdd-split}" if bit else "{vdd}")
+            split_enable.pulse(start + WL_ON, start + WL_OFF)
+            split_disable.pulse(start + WL_ON, start + WL_OFF, "0")
+        else:
+            lines[row].pulse(start + WL_ON, start + WL_OFF)
+        sae.pulse(start + SAE_ON, start + SAE_OFF)
+        label = "first" if first_pending else "read"
+        first_pending = False
+        schedule.append((start + SAE_ON, bit, label))
+
+    sources = [
+        "* control pins through 100 Ohm",
+        f"vpd pd_src 0 {pd.text()}",
+        "rpd pd_src pd 100",
+        f"vpch pch_src 0 {pch.text()}",
+        "rpch pch_src pch 100",
+        f"vsae sae_src 0 {sae.text()}",
+        "rsae sae_src sae 100",
+        "vclk clk_src 0 pulse(0 {vdd} 0 80p 80p 4.92n 10n)",
+        "rclk clk_src clk 100",
+        "",
+        "* word lines",
+    ]
+    for row, line in enumerate(lines):
+        sources += [f"vwl{row} wl_in{row} 0 {line.text()}", f"xwl{row} wl_in{row} wl{row} vbench 0 wl_driver"]
+    if split_driver:
+        sources += [
+            "",
+            "* split drivers, opened 1 ns before SAE",
+            f"vsplit_en split_en_src 0 {split_enable.text()}",
+            "rsplit_en split_en_src split_en 100",
+            f"vsplit_en_b split_en_b_src 0 {split_disable.text()}",
+            "rsplit_en_b split_en_b_src split_en_b 100",
+            f"vhigh high_src 0 {high_side.text()}",
+            "rhigh high_src high 100",
+            f"vlow low_src 0 {low_side.text()}",
+            "rlow low_src low 100",
+            "xsplit bl blb high low split_en split_en_b vbench 0 split_driver",
+            "vwe we 0 0",
+            "vdata data 0 0",
+        ]
+    else:
+        sources += [
+            "",
+            "* write driver",
+            f"vwe we_src 0 {write_enable.text()}",
+            "rwe we_src we 100",
+            f"vdata data_src 0 {data.text()}",
+            "rdata data_src data 100",
+        ]
+    sources.append("xwrite bl blb we data vbench 0 write_driver")
+    return sources, schedule
+
+
+def cell_states():
+    """Stored data at the start, so that no cell sits metastable in the operating point."""
+    states = [f"v(xcol.xrow{row}.q)={'{vdd}' if row % 2 == 0 else 0} v(xcol.xrow{row}.qb)={0 if row % 2 == 0 else '{vdd}'}"
+              for row in range(ROWS)]
+    return ["* stored data: even rows hold 1", *[f".ic {state}" for state in states]]
+
+
+def periphery():
+    return [
+        "* supplies: macro, array, bench drivers and reference apart",
+        "vdd vdd 0 {vdd}",
+        "vdda vdda 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "vddr vddr 0 {vdd}",
+        "",
+        "* bench reference, 10 uA from its own supply",
+        "iin iin 0 10u",
+        "xref iref_out iin vddr 0 bench_reference",
+        "viref iref_out iref 0",
+        "",
+        "* column",
+        "xcol bl blb " + " ".join(f"wl{row}" for row in range(ROWS)) + " vdda 0 column",
+        *cell_states(),
+    ]
+
+
+def includes(cosim, root="$ROOT"):
+    top = "sa_analog.spice" if cosim else "ragsensewake.spice"
+    return [
+        f".include {root}/spice/{top}",
+        f".include {root}/benches/sram_cell.spice",
+        f".include {root}/benches/column.spice",
+        f".include {root}/benches/drivers.spice",
+        f".include {root}/benches/bench_reference.spice",
+    ]
+
+
+def macro(cosim):
+    if not cosim:
+        return [
+            "* macro, sequencer as kit cells",
+            "xdut vdd 0 bl blb iref clk pd pch sae dout ready ragsensewake",
+            "cdout dout 0 10f",
+            "cready ready 0 5f",
+        ]
+    return [
+        "* analog top beside the co-simulated sequencer",
+        "xdut vdd 0 bl blb iref pd pch sae dout ready seq_ready seq_hold vdds seq_rst_n sa_analog",
+        "cdout dout 0 10f",
+        "cready ready 0 5f",
+        "cvdds vdds 0 30f",
+        "",
+        "* sequencer: Icarus through d_cosim, with the kit cells' clock-to-output delay and edges",
+        ".model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)",
+        ".model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)",
+        ".model seq_model d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/seq/wake_seq.vvp\"] delay=190p",
+        "aseq_in [clk seq_rst_n] [clk_d seq_rst_n_d] seq_adc",
+        "aseq [clk_d seq_rst_n_d] [seq_ready_d seq_hold_d] seq_model",
+        "aseq_out [seq_ready_d seq_hold_d] [seq_ready seq_hold] seq_dac",
+    ]
+
+
+def write(name, title, body, schedule=None):
+    text = "\n".join([title, f"* Generated by benches/make_decks.py; edit the plan there.", "", *body, ".end", ""])
+    (BENCHES / f"{name}.sp").write_text(text)
+    print(f"wrote benches/{name}.sp")
+    if schedule is not None:
+        rows = ["sae_ns,expected,kind"] + [f"{time:.3f},{bit},{kind}" for time, bit, kind in schedule]
+        (BENCHES / f"{name}.schedule.csv").write_text("\n".join(rows) + "\n")
+        print(f"wrote benches/{name}.schedule.csv ({len(schedule)} reads)")
+
+
+def probes(cosim):
+    inner = "xdut" if cosim else "xdut.xana"
+    return f"v(sae) v(pd) v(bl) v(blb) v(dout) v({inner}.latp) v({inner}.latn)"
+
+
+def wake_read():
+    pattern = [row % 2 == 0 for row in range(ROWS)]
+    plan = wake()
+    plan += [cycle(op=("write", row, int(pattern[row]))) for row in range(ROWS)]
+    plan += wake()[:1] + wake()
+    plan += [cycle(op=("read", row, int(pattern[row]))) for row in range(ROWS)]
+    plan += [cycle(op=("write", row, int(not pattern[row]))) for row in range(ROWS)]
+    plan += [cycle(op=("read", row, int(not pattern[row]))) for row in reversed(range(ROWS))]
+    sources, schedule = controls(plan)
+    stop = len(plan) * PERIOD
+    body = [*includes(True), "", *periphery(), "", *sources, "", *macro(True), "",
+            ".control",
+            f"save {probes(True)}",
+            # The step is capped because the bridges' breakpoints stop ngspice with a larger one.
+            f"tran 50p {stop:.0f}n 0 20p",
+            f"write wake_read.raw {probes(True)}",
+            ".endc"]
+    write("wake_read", "* wake_read: wake, write, power down, wake, read, write the complement, read", body, schedule)
+
+
+def delay():
+    plan = wake() + [cycle(op=("read", 0, 0)), cycle(op=("read", 0, 1)), cycle(op=("read", 0, 0))]
+    sources, schedule = controls(plan, split_driver=True)
+    schedule = [(time, bit, "prime" if index == 0 else "read") for index, (time, bit, _) in enumerate(schedule)]
+    stop = len(plan) * PERIOD
+    body = [*includes(False), "", ".param split=0.06", "", *periphery(), "", *sources, "", *macro(False), "",
+            ".control",
+            f"save {probes(False)}",
+            f"tran 10p {stop:.0f}n",
+            f"write delay.raw {probes(False)}",
+            ".endc"]
+    write("delay", "* delay: priming read, then a 60 mV read of each polarity", body, schedule)
+
+
+def offset():
+    plan = wake() + [cycle(op=("offset", 0, 1))]
+    sources, _ = controls(plan, split_driver=True)
+    stop = len(plan) * PERIOD
+    # The offset command includes this body by its own path, so its includes are relative.
+    body = [*includes(False, ".."), "", ".param split=0", ".options reltol=1e-4", "", *periphery(), "", *sources, "", *macro(False), "",
+            f".tran 10p {stop - 1:.0f}n",
+            f".meas tran dout_end FIND v(dout) AT={stop - 1:.0f}n"]
+    write_body = "\n".join(["* offset body: one read at the split given by the parameter split (BL minus BLB)",
+                            "* Generated by benches/make_decks.py; edit the plan there.", "", *body, ""])
+    (BENCHES / "offset.cir").write_text(write_body)
+    print("wrote benches/offset.cir")
+
+
+def standby():
+    held = 10
+    plan = [cycle(pd=True) for _ in range(held)] + [cycle(), cycle(op=("read", 0, 1)), cycle(op=("read", 1, 0))]
+    sources, schedule = controls(plan)
+    stop = len(plan) * PERIOD
+    leak_from, leak_to = 2 * PERIOD, held * PERIOD
+    release = held * PERIOD + PD_DELAY
+    body = [*includes(False), "", *periphery(), "", *sources, "", *macro(False), "",
+            ".control",
+            f"save {probes(False)} v(vdd) i(vdd) i(viref) v(iref) v(ready) v(xdut.vdds)",
+            f"tran 20p {stop:.0f}n",
+            f"meas tran vdd_avg avg i(vdd) from={leak_from:.0f}n to={leak_to:.0f}n",
+            f"meas tran iref_avg avg i(viref) from={leak_from:.0f}n to={leak_to:.0f}n",
+            f"meas tran iref_pin_max max v(iref) from={leak_from:.0f}n to={leak_to:.0f}n",
+            f"meas tran ready_pd_max max v(ready) from={leak_from:.0f}n to={leak_to:.0f}n",
+            f"meas tran vdds_pd avg v(xdut.vdds) from={leak_from:.0f}n to={leak_to:.0f}n",
+            f"meas tran ready_woken find v(ready) at={release + PERIOD + 2:.1f}n",
+            "let i_vdd_na = -vdd_avg*1e9",
+            "let i_iref_na = iref_avg*1e9",
+            "let idd_na = i_vdd_na + i_iref_na",
+            "let iref_headroom_mv = (v(vdd)[0] - iref_pin_max)*1e3",
+            "let ready_pd_mv = ready_pd_max*1e3",
+            "let ready_frac = ready_woken/v(vdd)[0]",
+            "print idd_na i_vdd_na i_iref_na iref_pin_max iref_headroom_mv ready_pd_mv vdds_pd ready_frac",
+            f"write standby.raw {probes(False)} i(vdd) v(xdut.vdds)",
+            ".endc"]
+    write("standby", "* standby: power-down current from a settled operating point, then a wake-up read", body, schedule)
+
+
+def energy():
+    rows = 4
+    pattern = [row % 2 == 0 for row in range(rows)]
+    plan = wake() + [cycle(op=("write", row, int(pattern[row]))) for row in range(rows)]
+    reads = [cycle(op=("read", row % rows, int(pattern[row % rows]))) for row in range(12)]
+    counted_from = len(plan) + 2
+    plan += reads
+    sources, schedule = controls(plan)
+    stop = len(plan) * PERIOD
+    start, count = counted_from * PERIOD, len(plan) - counted_from
+    body = [*includes(False), "", *periphery(), "", *sources, "", *macro(False), "",
+            ".control",
+            f"save {probes(False)} v(vdd) v(vddr) i(vdd) i(viref)",
+            f"tran 20p {stop:.0f}n",
+            f"meas tran charge_vdd integ i(vdd) from={start:.0f}n to={stop:.0f}n",
+            f"meas tran charge_iref integ i(viref) from={start:.0f}n to={stop:.0f}n",
+            f"let energy_pj = (-charge_vdd*v(vdd)[0] + charge_iref*v(vddr)[0])*1e12/{count}",
+            f"let reads_counted = {count}",
+            "print energy_pj reads_counted",
+            f"write energy.raw {probes(False)}",
+            ".endc"]
+    write("energy", "* energy: wake, write, then steady reads at 100 MHz", body, schedule)
+
+
+def flattened_analog(supplies):
+    """sa_analog's instances at deck level, each block on its own supply source, for a current breakdown."""
+    text = (BENCHES.parent / "spice" / "sa_analog.spice").read_text()
+    head, *lines = text.split(".subckt sa_analog", 1)[1].split(".ends", 1)[0].strip().split("\n")
+    ports = head.split()
+    nets = {"VSS": "0", **{port: port.lower() for port in ports if port not in ("VDD", "VSS")}}
+    body = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        block = words[-1].removeprefix("sa_")
+        nodes = [f"vdd_{block}" if node == "VDD" else nets.get(node, node) for node in words[1:-1]]
+        if "VDD" in words[1:-1]:
+            supplies.append(block)
+        body.append(" ".join([words[0], *nodes, words[-1]]))
+    return body
+
+
+def standby_breakdown():
+    held = 6
+    plan = [cycle(pd=True) for _ in range(held)]
+    sources, _ = controls(plan)
+    stop = len(plan) * PERIOD
+    supplies = []
+    analog = flattened_analog(supplies)
+    measures = [f"meas tran {block}_avg avg i(vdd_{block}) from={2 * PERIOD:.0f}n to={stop:.0f}n" for block in supplies]
+    prints = [f"let {block}_na = -{block}_avg*1e9" for block in supplies]
+    body = [*includes(False), "", *periphery(), "", *sources, "",
+            "* sa_analog's blocks one by one, each on its own supply",
+            *[f"vdd_{block} vdd_{block} 0 {{vdd}}" for block in supplies],
+            *analog,
+            "xseq clk seq_rst_n seq_ready seq_hold vdds 0 wake_seq",
+            "cdout dout 0 10f",
+            "cready ready 0 5f",
+            "",
+            ".control",
+            f"tran 20p {stop:.0f}n",
+            *measures,
+            f"meas tran iref_avg avg i(viref) from={2 * PERIOD:.0f}n to={stop:.0f}n",
+            *prints,
+            "let iref_na = iref_avg*1e9",
+            "print " + " ".join(f"{block}_na" for block in supplies) + " iref_na",
+            ".endc"]
+    write("standby_breakdown", "* standby_breakdown: power-down current of each block on its own supply", body)
+
+
+if __name__ == "__main__":
+    wake_read()
+    delay()
+    offset()
+    standby()
+    standby_breakdown()
+    energy()

@@ -1,0 +1,294 @@
+"""Read checks for the wake and delay benches"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import Error, command, raw
+from .measure import MissingEdge, crossing, value_at, window
+
+SAE_SEARCH = 0.5e-9
+DECISION_WINDOW = 2.0e-9
+SETTLE = 3.0e-9
+KICK_LEAD = 20e-12
+SPLIT_MV = (58.0, 62.0)
+FAILING_NS = 1000.0
+KINDS = ("read", "prime", "first")
+VECTORS = {
+    "sae": "v(sae)",
+    "pd": "v(pd)",
+    "bl": "v(bl)",
+    "blb": "v(blb)",
+    "dout": "v(dout)",
+    "lat_p": "v(lat_p)",
+    "lat_n": "v(lat_n)",
+}
+
+
+class ScheduleError(Error):
+    """A read schedule that can't be parsed or doesn't fit the waveform."""
+
+
+@dataclass
+class Row:
+    line: int
+    sae_ns: float
+    expected: int
+    kind: str
+
+
+@dataclass
+class Read:
+    row: Row
+    sae: float | None
+    decision: float | None
+    dout: float | None
+    problem: str
+
+    @property
+    def correct(self):
+        return not self.problem
+
+
+def read_schedule(path):
+    """Parse a schedule CSV with the header sae_ns,expected,kind."""
+    path = Path(path)
+    if not path.is_file():
+        raise ScheduleError(f"{path}: no such schedule")
+    rows = []
+    header_seen = False
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        text = text.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = [field.strip() for field in text.split(",")]
+        if not header_seen:
+            if fields != ["sae_ns", "expected", "kind"]:
+                raise ScheduleError(f"{path}:{number}: header must be sae_ns,expected,kind, not {text!r}")
+            header_seen = True
+            continue
+        if len(fields) != 3:
+            raise ScheduleError(f"{path}:{number}: expected 3 fields, got {text!r}")
+        try:
+            sae_ns = float(fields[0])
+        except ValueError:
+            raise ScheduleError(f"{path}:{number}: sae_ns {fields[0]!r} is no number") from None
+        if not math.isfinite(sae_ns) or sae_ns < 0:
+            raise ScheduleError(f"{path}:{number}: sae_ns {fields[0]!r} is no time")
+        if fields[1] not in ("0", "1"):
+            raise ScheduleError(f"{path}:{number}: expected must be 0 or 1, not {fields[1]!r}")
+        if fields[2] not in KINDS:
+            raise ScheduleError(f"{path}:{number}: kind must be one of {', '.join(KINDS)}, not {fields[2]!r}")
+        rows.append(Row(number, sae_ns, int(fields[1]), fields[2]))
+    if not rows:
+        raise ScheduleError(f"{path}: no reads in the schedule")
+    if any(later.sae_ns <= earlier.sae_ns for earlier, later in zip(rows, rows[1:])):
+        raise ScheduleError(f"{path}: reads are not in time order")
+    return rows
+
+
+class Bench:
+    """Waveforms of one bench run, with the read rules applied to them."""
+
+    def __init__(self, waves, names, vdd):
+        self.time = raw.vector(waves, "time")
+        self.waves = {key: raw.vector(waves, name) for key, name in names.items()}
+        self.vdd = vdd
+        self.half = vdd / 2
+
+    def judge(self, row):
+        nominal = row.sae_ns * 1e-9
+        if nominal + SAE_SEARCH + SETTLE > self.time[-1]:
+            raise ScheduleError(
+                f"read on line {row.line} (SAE at {row.sae_ns} ns) needs the waveform up to "
+                f"{(nominal + SAE_SEARCH + SETTLE) * 1e9:.1f} ns, which ends at {self.time[-1] * 1e9:.1f} ns")
+
+        # Find the SAE edge
+        try:
+            sae = crossing(self.time, self.waves["sae"], self.half, "rise",
+                           after=nominal - SAE_SEARCH, before=nominal + SAE_SEARCH)
+        except MissingEdge:
+            return Read(row, None, None, None, f"no SAE rise within {SAE_SEARCH * 1e9:g} ns of {row.sae_ns:g} ns")
+
+        # Find the StrongARM decision
+        decision = self.decision(sae)
+
+        # Sample DOUT once it has settled
+        dout = value_at(self.time, self.waves["dout"], sae + SETTLE)
+        problems = []
+        if decision is None:
+            problems.append(f"no StrongARM output fell below VDD/2 within {DECISION_WINDOW * 1e9:g} ns of SAE")
+        if row.expected == 1 and not dout > 0.9 * self.vdd:
+            problems.append(f"DOUT is {dout:.3f} V at SAE + {SETTLE * 1e9:g} ns, not above 0.9 VDD")
+        if row.expected == 0 and not dout < 0.1 * self.vdd:
+            problems.append(f"DOUT is {dout:.3f} V at SAE + {SETTLE * 1e9:g} ns, not below 0.1 VDD")
+        return Read(row, sae, decision, dout, "; ".join(problems))
+
+    def decision(self, sae):
+        falls = []
+        for key in ("lat_p", "lat_n"):
+            try:
+                falls.append(crossing(self.time, self.waves[key], self.half, "fall",
+                                      after=sae, before=sae + DECISION_WINDOW))
+            except MissingEdge:
+                pass
+        return min(falls) if falls else None
+
+    def dout_edge(self, read, stop):
+        edge = "rise" if read.row.expected == 1 else "fall"
+        return crossing(self.time, self.waves["dout"], self.half, edge, after=read.sae, before=stop)
+
+    def differential(self):
+        return self.waves["bl"] - self.waves["blb"]
+
+
+def describe(read):
+    row = read.row
+    state = "correct" if read.correct else f"wrong, {read.problem}"
+    return f"line {row.line} ({row.kind} at {row.sae_ns:g} ns, expecting {row.expected}): {state}"
+
+
+def wake(bench, rows):
+    """Print errors, reads and the wake-up time from PD release to the first read's DOUT edge."""
+    firsts = [row for row in rows if row.kind == "first"]
+    if len(firsts) != 1:
+        raise ScheduleError(f"wake mode needs exactly one read of kind first, found {len(firsts)}")
+
+    # Judge every read
+    reads = []
+    for row in rows:
+        read = bench.judge(row)
+        print(describe(read), file=sys.stderr)
+        reads.append(read)
+    errors = sum(not read.correct for read in reads)
+
+    # Time the first read after the wake
+    first = next(read for read in reads if read.row.kind == "first")
+    notes = []
+    wake_ns = FAILING_NS
+    if not first.correct:
+        notes.append(f"note: wake_ns set to {FAILING_NS:g} because the first read is wrong ({first.problem})")
+    else:
+        try:
+            dout = bench.dout_edge(first, first.sae + SETTLE)
+            release = crossing(bench.time, bench.waves["pd"], bench.half, "fall", before=first.sae, last=True)
+            wake_ns = (dout - release) * 1e9
+        except MissingEdge as missing:
+            notes.append(f"note: wake_ns set to {FAILING_NS:g} because of a missing edge ({missing})")
+
+    print(f"reads = {len(reads)}")
+    print(f"errors = {errors}")
+    print(f"wake_ns = {wake_ns:.4f}")
+    for note in notes:
+        print(note)
+
+
+def delay(bench, rows):
+    """Print delay, split and kickback of each measured read, then the error count."""
+    measured = [row for row in rows if row.kind == "read"]
+    if any(row.kind == "first" for row in rows):
+        raise ScheduleError("delay mode takes no read of kind first")
+    if sorted(row.expected for row in measured) != [0, 1]:
+        raise ScheduleError("delay mode needs two reads of kind read, one expecting 0 and one expecting 1")
+
+    # Judge every read
+    reads = []
+    for row in rows:
+        read = bench.judge(row)
+        print(describe(read), file=sys.stderr)
+        reads.append(read)
+    wrong = {read.row.line for read in reads if not read.correct}
+
+    # Measure each measured read
+    difference = bench.differential()
+    notes = []
+    for index, read in enumerate(reads):
+        if read.row.kind != "read":
+            continue
+        label = f"read on line {read.row.line}"
+        if read.sae is None:
+            split = value_at(bench.time, difference, read.row.sae_ns * 1e-9)
+            notes.append(f"note: {label} has no SAE edge, so delay_ns and kickback_mv are set to "
+                         f"{FAILING_NS:g} and split_mv is taken at the nominal SAE time")
+            delay_ns = kick_mv = FAILING_NS
+        else:
+            following = reads[index + 1].row.sae_ns * 1e-9 - SAE_SEARCH if index + 1 < len(reads) else bench.time[-1]
+            try:
+                delay_ns = (bench.dout_edge(read, following) - read.sae) * 1e9
+            except MissingEdge as missing:
+                notes.append(f"note: {label} has delay_ns set to {FAILING_NS:g}, no DOUT edge ({missing})")
+                delay_ns = FAILING_NS
+            split = value_at(bench.time, difference, read.sae)
+            stop = read.decision if read.decision is not None else read.sae + DECISION_WINDOW
+            _, values = window(bench.time, difference, read.sae - KICK_LEAD, stop)
+            kick_mv = float(max(abs(values - values[0]))) * 1e3
+
+        # Hold the split to its range, in the expected direction
+        split_mv = split * 1e3 if read.row.expected == 1 else -split * 1e3
+        if not SPLIT_MV[0] <= split_mv <= SPLIT_MV[1]:
+            wrong.add(read.row.line)
+            notes.append(f"note: {label} has a split of {split * 1e3:+.2f} mV (BL minus BLB) lies outside "
+                         f"{SPLIT_MV[0]:g} to {SPLIT_MV[1]:g} mV in the direction of the expected bit")
+
+        print(f"delay_ns = {delay_ns:.4f}")
+        print(f"split_mv = {abs(split) * 1e3:.3f}")
+        print(f"kickback_mv = {kick_mv:.3f}")
+
+    print(f"errors = {len(wrong)}")
+    for note in notes:
+        print(note)
+
+
+def _locate(name):
+    path = Path(name)
+    bench_dir = os.environ.get("SIGNOFF_DIR")
+    if not path.is_absolute() and bench_dir and (Path(bench_dir) / path).exists():
+        return Path(bench_dir) / path
+    return path
+
+
+def _vdd(text):
+    if text is None:
+        raise Error("no supply given: pass --vdd or set SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise Error(f"supply {text!r} is no number") from None
+    if not 0.5 < vdd < 3.0:
+        raise Error(f"supply {vdd} V is out of range for this kit")
+    return vdd
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m ragsensewake.reads",
+                                     description="Judge the reads of a wake or delay bench run.")
+    parser.add_argument("mode", choices=("wake", "delay"))
+    parser.add_argument("raw", help="raw file of the run (relative paths are tried in $SIGNOFF_DIR first)")
+    parser.add_argument("schedule", help="CSV with sae_ns,expected,kind (located like the raw file)")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in volts (default $SIGNOFF_VDD)")
+    for key, name in VECTORS.items():
+        parser.add_argument(f"--{key.replace('_', '-')}", dest=key, default=name, help=f"vector (default {name})")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = parse(argv)
+    vdd = _vdd(options.vdd)
+    rows = read_schedule(_locate(options.schedule))
+    waves = raw.read(_locate(options.raw))
+    needed = ("sae", "pd", "dout", "lat_p", "lat_n") if options.mode == "wake" else \
+        ("sae", "bl", "blb", "dout", "lat_p", "lat_n")
+    bench = Bench(waves, {key: getattr(options, key) for key in needed}, vdd)
+    print(f"judging {len(rows)} reads of {options.raw} at VDD {vdd} V", file=sys.stderr)
+    if options.mode == "wake":
+        wake(bench, rows)
+    else:
+        delay(bench, rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(command(main, "reads"))

@@ -1,0 +1,19 @@
+* sa_bias cascode bias mirror
+
+.subckt sa_bias VDD VSS IREF VBN VBC PD PD_B
+
+* reference switch, open in power-down
+xsw VBC PD IREF VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS, because an NMOS with its source near 1 V has no overdrive left at 1.62 V
+
+* level shift between the two gates
+xrs VBC VBN VSS sky130_fd_pr__res_high_po w=0.35 l=31 $ 30 kOhm, 0.3 V keeps the tail and its cascode saturated
+
+* diode stack
+xcas VBN VBC mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the tail cascode
+xref mid VBN rfoot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the tail, 10 uA at gm/ID near 12
+xrfoot rfoot PD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ replica of the footer at a fifth of its width, so the 5:1 ratio holds
+
+* gates to VSS in power-down
+xcln VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the leak is negligible
+xclc VBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+.ends sa_bias

@@ -1,0 +1,4 @@
+* Stand-in header for the offset tests
+.param vdd=1.8
+.temp 27
+.option seed=1

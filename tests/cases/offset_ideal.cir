@@ -1,0 +1,9 @@
+* Offset body around an ideal comparator with a 3.0 mV offset
+
+.param split=0
+vbl bl 0 {vdd}
+vblb blb 0 {vdd - split}
+xcomparator bl blb dout ideal_comparator
+
+.tran 1p 100p
+.meas tran dout_end FIND v(dout) AT=90p

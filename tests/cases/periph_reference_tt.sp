@@ -1,0 +1,6 @@
+Bench reference check at tt
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param supply=1.80
+.include periph_reference.inc
+.end
