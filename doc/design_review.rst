@@ -29,9 +29,9 @@ README's table of results.
        which a 30-sample sigma reads above 6 mV about one time in ten.
      - serious
      - Input pair of two nfet_01v8_lvt fingers of 4/0.75 a side (6 um²), loads 0.69 um wide. The latch was
-       resized after its own mismatch run (see :doc:`notes/latch-offset-small-devices`).
+       resized after its own mismatch run (see doc/notes/latch-offset-small-devices.md).
      - offset_sigma (30 samples at tt); the latch-alone run at VDD - 0.25 V common mode (``make
-       latch-offset``), recorded in :doc:`latch_offset`.
+       latch-offset``), recorded in doc/latch_offset.md.
    * - R3
      - DOUT holds between reads, so a read that never fired passes when the data equals the held level, and
        wake_ns could come from a cycle before READY.
@@ -61,7 +61,7 @@ README's table of results.
      - serious
      - Every PMOS that is off in power-down is a pfet_01v8_hvt or sits where its drain rests at VDD. Nodes
        rest high wherever the logic allows.
-     - power_down_current at ff_hot, and the per-block breakdown in :doc:`standby`.
+     - power_down_current at ff_hot, and the per-block breakdown in doc/standby.md.
    * - R7
      - Sense delay was not run hot at low supply, where NMOS-limited stages are slowest.
      - serious

@@ -12,7 +12,7 @@ from . import Error, command, raw
 from .measure import MissingEdge, crossing
 
 DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
-LENGTHS_UM = (0.15, 0.5, 1.0, 2.0)
+LENGTHS_UM = (0.15, 0.5, 0.75, 1.0, 2.0)
 WIDTH_UM = 5.0
 VDS = 0.9
 VGS_STEP = 0.01

@@ -1,0 +1,121 @@
+# ragsensewake
+
+ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. A small SystemVerilog sequencer brings the macro back, so that a read started on the first clock edge after PD falls gives valid data about 16.5 ns after the release.
+
+```
+ IREF 10 uA ──> sa_bias ──VBN,VBC──┐
+                                   v
+ BL ──┬──────────────────────> sa_preamp ──> sa_latch ──LATP,LATN──> sa_srlatch ──> DOUT (10 fF)
+ BLB ─┼──────────────────────>  (LVT pair,     (StrongARM)             (matched      ^ PD
+      │                          res_high_po)       ^ SAE_INT           inverters,
+      └── sa_precharge <── PCH_N                    │                   NOR latch)
+ PD, PCH, SAE ──> sa_ctrl ──PCH_N, SAE_INT, PDI, PDI_B, READY
+                    │  VDDS (pfet_01v8_hvt header), SEQ_RST_N (released by a VDDS detector)
+                    v
+ CLK ──────────> wake_seq (SystemVerilog, sky130_fd_sc_hd on VDDS) ──SEQ_READY, SEQ_HOLD──> sa_ctrl
+```
+
+The preamplifier and latch form sa_core, the block that will be drawn. Every block is hand-written SPICE in `spice/`, with the reason for each device's size beside it, and estimated wire loads in a separate file per block that the level above instantiates.
+
+## Results
+
+Every figure below comes from the schematic (transistor level, kit models, junction areas and estimated wire loads), in the `signoff run signoff/ragsensewake.toml` of one `.ci/run` on a clean clone on 2026-12-25. No figure has been taken from an extracted layout or from the model yet, because neither exists. Where the specification states a row on extracted transistors, the schematic figure below does not yet meet that requirement, and signoff/pending says so.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| read_typical: wrong bits, pattern and complement after wake-up | 0 | 0 | tt | met |
+| read: wrong bits at every corner | 0 | 0 | all five corners | met |
+| sense_delay: SAE to DOUT 50%, 60 mV split, -40 C and 85 C | 2.0 ns | 0.946 ns | ss_cold at 85 C | met (schematic) |
+| offset_sigma: input-referred, no trim, 30 samples | 6.0 mV | 3.51 mV | tt | met |
+| offset_sigma_stretch | 4.0 mV | 3.51 mV | tt | met (stretch) |
+| mismatch_read: wrong decisions, 30 samples a corner | 0 | 0 | all five corners | met |
+| wake_up: PD release to the first correct read | 20 ns | 16.58 ns | ss_cold | met |
+| wake_up_stretch | 10 ns | 16.58 ns | ss_cold | unmet (stretch) |
+| power_down_current: VDD and IREF, CLK running | 20 nA | 0.70 nA | ff_hot | met (schematic) |
+| energy_per_read: 100 MHz, VDD and IREF | 2.8 pJ | 1.72 pJ | tt | met (schematic) |
+| kickback: bitline differential while the latch fires | 15 mV | 9.65 mV | ff_hot | met (schematic) |
+| model_delay: model against transistors | 15% | none | | unmet: no model yet |
+| logic_bench: sequencer testbench and reset test | 0 | 0 failures | RTL, Icarus | met |
+| logic_setup_slack, logic_hold_slack, logic_route | | none | | unmet: no flow run yet |
+
+The project's own rows, in the same run:
+
+| Row | Bound | Figure | Where |
+|---|---|---|---|
+| wake_up_kit_cells: wake-up with the sequencer as kit cells on VDDS, from the settled power-down state | 20 ns | 16.58 ns | ss_cold |
+| standby_reads: reads after that wake-up | 0 | 0 | all five corners |
+| standby_wakes: READY 2 ns after the first edge after release | 0.9 VDD | 1.0 VDD | all five corners |
+| standby_ready_low: READY pin while PD is high | 50 mV | 0.02 mV | all five corners |
+| standby_iref_pin: opened IREF pin above VDD | -0.01 mV | 0 mV | all five corners |
+| energy_reads: wrong bits in the energy bench | 0 | 0 | tt |
+
+The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C). Design records made outside CI are in `doc/`: the StrongARM's own offset at its working common mode (`doc/latch_offset.md`), the power-down current by block (`doc/standby.md`), the review of the plan (`doc/design_review.rst`) and one note for each design failure met (`doc/notes/`).
+
+## Getting started
+
+On a fresh machine with the EDA tools of this workplace on PATH (ngspice 45, Icarus, Yosys, and `signoff`), these two commands do all the set-up and then run the main job or the tests:
+
+```
+bash .ci/setup && make sim
+bash .ci/setup && make test
+```
+
+`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time. One run took the time recorded in the results section above.
+
+The project needs `signoff`, the sign-off command of this workplace, which is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
+
+| Target | What it does |
+|---|---|
+| `make tables` | gm/ID tables of nfet_01v8_lvt, nfet_01v8 and pfet_01v8 and the StrongARM delay table, then the sizing script's first-cut sizes |
+| `make sim` | wake_read at the locked corner of the process CORNER, at VDD and TEMP |
+| `make test` | pytest, `signoff run` of every configuration, the pending list |
+| `make latch-offset` | the StrongARM alone, 30 mismatch samples at its working common mode |
+| `make standby-breakdown` | power-down current of each block at ff_hot |
+| `make layout`, `make model-check`, `make datasheet` | not built yet; each stops with a message |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| BL, BLB | inout | Bitline pair, precharged to VDD; left floating in power-down |
+| IREF | input | 10 uA reference current into the macro, opened in power-down |
+| CLK | input | 100 MHz clock, used only by the sequencer |
+| PD | input | Power-down, active high, launched within 1 ns after a rising CLK edge |
+| PCH | input | Precharge request, active high |
+| SAE | input | Sense enable, active high |
+| DOUT | output | Read data, high when BL is above BLB; holds between reads; low in power-down |
+| READY | output | High once reads are allowed; driven on VDD and held low while PD is high |
+
+The first read after a wake-up starts at the first rising CLK edge after PD falls, without waiting to sample READY. The sequencer raises READY at that same edge, so a controller that waits for READY loses a cycle and reads about 27 ns after the release, outside the 20 ns wake-up limit. Every bench follows this rule.
+
+A read cycle runs from a rising CLK edge: PCH from 0 to 2 ns, the word line (or the bench's split drivers) from 2.5 to 5 ns, SAE from 6.0 to 9.5 ns.
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`, written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent. Edit the plan there and run `python3 benches/make_decks.py`. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. The bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
+
+| Bench | What it does | Prints |
+|---|---|---|
+| wake_read | Analog top beside the sequencer co-simulated in Icarus through d_cosim. Wakes, writes a pattern, powers down, wakes, reads the sixteen cells, writes the complement and reads it back | errors, wake_ns |
+| delay | Top with the sequencer as kit cells. A priming read, then one read of each polarity with a 60 mV split set by bench transmission gates that open 1 ns before SAE | delay_ns, split_mv, kickback_mv, errors |
+| offset | Python bisection on the split, one ngspice process a sample (`ragsensewake/offset.py` with `benches/offset.cir`) | offset_mv |
+| standby | PD held from a settled operating point with CLK running, VDD and IREF currents over whole cycles, then a wake-up and two reads | idd_na, i_vdd_na, i_iref_na, iref_pin_max, ready_pd_mv, ready_frac, wake_ns, errors |
+| energy | Wakes, writes four cells, then twelve reads at 100 MHz; energy over the last ten | energy_pj, errors |
+| logic_bench | Self-checking Icarus testbench of the sequencer, with a reset test that fails on any unknown output | failures |
+
+A read counts as correct only when a StrongARM output falls below VDD/2 within 2 ns of SAE and DOUT then settles on the expected side (`ragsensewake/reads.py`). Patterns alternate in read order, so every measured read flips DOUT. A missing edge is printed as a failing value (1000 ns), never left out.
+
+The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and reads, split drivers, bench reference, at every corner) and of the sequencer's builds (`tests/cases/seq_*.sp`) are plain decks that are run by hand and are not part of CI.
+
+## Sequencer
+
+`rtl/wake_seq.sv` counts WAKE_CYCLES rising edges (default 1) after its reset is released, holding precharge, then raises ready. `rtl/build.sh` compiles it for ngspice's d_cosim with Icarus and synthesises it with Yosys to sky130_fd_sc_hd cells. `ragsensewake/seqnet.py` writes the synthesised netlist as a SPICE subcircuit of kit cells on VDDS, with a copy of each cell that has junction areas added (the kit's netlists give none). All three land in `build/seq/`.
+
+## Python
+
+The package `ragsensewake/` holds the measurement code (crossings with their edge direction, reads, offset bisection, averages over whole cycles), the table sweeps and the sizing script. Raw files are read with spicelib's RawRead, and the package checks the header's variable and point counts itself, because RawRead accepts an empty or truncated file. A garbled or truncated raw file, a missing edge, an unknown corner or an ngspice error gives a one-line reason and a non-zero exit.
+
+## Not built yet
+
+The drawn and extracted core, the real-number model and its comparison, the sequencer's OpenROAD flow, the datasheet, and two of the four planted faults are not built. `signoff/pending` lists each with its reason, and `make test` prints it.

@@ -1,0 +1,19 @@
+# Power-down current by block
+
+In power-down every block of the macro is left with leakage alone. The table splits the macro's power-down current at ff_hot (ff, 1.98 V, 85 C) by block. It comes from the schematic, in the run `make standby-breakdown`, which places the blocks of sa_analog on separate supply sources and otherwise matches the standby bench: PD held from a settled operating point, CLK running, the current averaged over four whole clock cycles.
+
+| Block | Current (nA) | What leaks |
+|---|---|---|
+| sa_bias | 0.007 | IREF switch (pfet_01v8_hvt), off with the pin at VDD |
+| sa_precharge | 0.049 | Precharge and equalizer pfet_01v8_hvt, off with the floating bitlines near 0.2 V |
+| sa_core | 0.161 | Preamplifier footer and LVT pair, StrongARM tail |
+| sa_srlatch | 0.259 | Output latch and driver, off pull-ups of the nodes that rest low |
+| sa_ctrl | 0.156 | Control gates, sequencer header and its reset detector |
+| IREF pin | 0.066 | Current from the bench reference into the opened pin |
+| Total | 0.698 | |
+
+The standby bench itself gives 0.697 nA at ff_hot in the same conditions (`signoff run`, schematic), against the specification's 20 nA. The array cells have their own supply and are not counted.
+
+The model gives far less leakage than the figures of the kit's Liberty files that the plan budgeted with (about 2.4 nA/um for an off pfet_01v8_hvt). On this machine the models give about 0.09 nA/um for that device at ff_hot, and 57 nA/um for an off pfet_01v8. No pfet_01v8 is off in power-down.
+
+With the clock running, charge from the CLK source reaches VDD through the sequencer's outputs and the header, so at tt the macro's VDD current is slightly negative (-0.34 nA in the standby bench at tt). With CLK held low, sa_ctrl draws +0.04 nA at tt. This was seen in scratch runs of the breakdown deck, and the path inside sa_ctrl was not traced further.
