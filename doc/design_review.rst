@@ -73,7 +73,7 @@ README's table of results.
      - serious
      - The offset bench keeps one ngspice process a sample; delay sets its split with bench drivers in one
        transient of five cycles.
-     - ``.ci/run`` prints its elapsed time, recorded in the README.
+     - ``.ci/run`` prints its elapsed time. The run behind the README's results took 710 s on 8 cores.
    * - R9
      - The sequencer's clock costs about 0.1 pJ a cycle.
      - minor
