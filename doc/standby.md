@@ -16,4 +16,4 @@ The standby bench itself gives 0.697 nA at ff_hot in the same conditions (`signo
 
 The model gives far less leakage than the figures of the kit's Liberty files that the plan budgeted with (about 2.4 nA/um for an off pfet_01v8_hvt). On this machine the models give about 0.09 nA/um for that device at ff_hot, and 57 nA/um for an off pfet_01v8. No pfet_01v8 is off in power-down.
 
-With the clock running, charge from the CLK source reaches VDD through the sequencer's outputs and the header, so at tt the macro's VDD current is slightly negative (-0.34 nA in the standby bench at tt). With CLK held low, sa_ctrl draws +0.04 nA at tt. This was seen in scratch runs of the breakdown deck, and the path inside sa_ctrl was not traced further.
+With the clock running, charge from the CLK source reaches VDD through the sequencer's outputs and the header, so at the cooler corners the macro's figure is slightly negative (-0.34 nA at tt, -0.31 nA at ss_cold and sf_cold, schematic, in the standby bench of the CI run behind the README's results). With CLK held low, sa_ctrl draws +0.04 nA at tt. This was seen in scratch runs of the breakdown deck, and the path inside sa_ctrl was not traced further.
