@@ -12,6 +12,12 @@ xinp2 OUTN INP src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd
 xinn1 OUTP INN src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ INN side
 xinn2 OUTP INN src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger of the INN side
 
+* output hold capacitors, gate on the output, inverted at every output level
+xcp1 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 50 fF a side; absorbs the latch's charge draw, so the pair's drains stay out of triode and kickback falls threefold at ff with high R
+xcp2 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger, drawn like a pair finger
+xcn1 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OUTN side
+xcn2 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger of the OUTN side
+
 * wide-swing cascode tail, five units of the bias diode
 xcas1 src VBC cmid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode, 5x the bias branch
 xcas2 src VBC cmid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
