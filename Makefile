@@ -17,7 +17,7 @@ corner_ff := ff_hot
 corner_sf := sf_cold
 corner_fs := fs_hot
 
-.PHONY: all build tables sim latch-offset standby-breakdown test layout model-check datasheet clean
+.PHONY: all build tables sim crossings latch-offset standby-breakdown test layout model-check datasheet clean
 
 all: build
 
@@ -36,6 +36,15 @@ tables: build
 sim: build
 	@test -n "$(corner_$(CORNER))" || { echo "make sim: unknown CORNER '$(CORNER)' (tt, ss, ff, sf or fs)"; exit 2; }
 	signoff sim signoff/ragsensewake.toml wake_read --corner $(corner_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
+
+# Crossings of the specification's ranges, beside the locked corners
+CROSSINGS := ss_cold,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
+JOBS ?= 6
+
+crossings: build
+	signoff sim benches/crossings.toml delay standby wake_read offset core_decision --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners
+	signoff sim benches/crossings.toml delay --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out build/crossings/mismatch
+	signoff sim benches/crossings.toml offset --corner ss_hot_low_rc --samples 30 -j $(JOBS) --out build/crossings/offset
 
 latch-offset: build
 	signoff sim signoff/ragsensewake.toml latch_offset --samples 30 --out build/latch_offset

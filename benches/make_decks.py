@@ -28,7 +28,9 @@ class Pwl:
 
     def set(self, time, level):
         if level != self.level:
-            self.points += [(time, self.level), (time + EDGE, level)]
+            if self.points[-1][0] < time:
+                self.points.append((time, self.level))
+            self.points.append((time + EDGE, level))
             self.level = level
 
     def pulse(self, start, stop, level="{vdd}"):
@@ -51,7 +53,18 @@ def wake():
     return [cycle(pd=True), cycle()]
 
 
-def controls(plan, split_driver=False):
+def clock(stop, held=None):
+    """The 100 MHz bench clock, or a PWL copy of it that stays low over the cycles in held."""
+    if held is None:
+        return "pulse(0 {vdd} 0 80p 80p 4.92n 10n)"
+    wave = Pwl()
+    for index in range(round(stop / PERIOD)):
+        if not held[0] <= index < held[1]:
+            wave.pulse(index * PERIOD, index * PERIOD + PERIOD / 2)
+    return wave.text()
+
+
+def controls(plan, split_driver=False, clock_held=None):
     """Sources for PD, PCH, SAE, the word lines and the write or split drivers, and the read schedule."""
     pd, pch, sae = Pwl("{vdd}"), Pwl(), Pwl()
     lines = [Pwl() for _ in range(ROWS)]
@@ -104,7 +117,7 @@ def controls(plan, split_driver=False):
         "rpch pch_src pch 100",
         f"vsae sae_src 0 {sae.text()}",
         "rsae sae_src sae 100",
-        "vclk clk_src 0 pulse(0 {vdd} 0 80p 80p 4.92n 10n)",
+        f"vclk clk_src 0 {clock(len(plan) * PERIOD, clock_held)}",
         "rclk clk_src clk 100",
         "",
         "* word lines",
@@ -266,39 +279,48 @@ def offset():
 
 
 def standby():
-    held = 10
+    # PD held for 14 cycles: the clock runs over cycles 2 to 8, stays low over 8 to 13, and runs again for the wake-up
+    held, still = 14, (8, 13)
     plan = [cycle(pd=True) for _ in range(held)] + [cycle(), cycle(op=("read", 0, 1)), cycle(op=("read", 1, 0))]
-    sources, schedule = controls(plan)
+    sources, schedule = controls(plan, clock_held=still)
     stop = len(plan) * PERIOD
-    leak_from, leak_to = 2 * PERIOD, held * PERIOD
+    running = (2 * PERIOD, still[0] * PERIOD)
+    quiet = ((still[0] + 1) * PERIOD, still[1] * PERIOD)
+    held_span = f"from={running[0]:.0f}n to={quiet[1]:.0f}n"
     release = held * PERIOD + PD_DELAY
+
+    # Average each supply over whole cycles, with the clock running and with it held low
+    averages = []
+    for label, (start, end) in (("clock", running), ("still", quiet)):
+        span = f"from={start:.0f}n to={end:.0f}n"
+        averages += [f"meas tran {source}_{label} avg i({source}) {span}" for source in ("vdd", "viref", "vdda", "vbench", "vddr")]
+        averages += [f"let i_vdd_{label}_na = -vdd_{label}*1e9",
+                     f"let i_iref_{label}_na = viref_{label}*1e9",
+                     f"let idd_{label}_na = i_vdd_{label}_na + i_iref_{label}_na"]
     body = [*includes(False), "", *periphery(), "", *sources, "", *macro(False), "",
             ".control",
-            f"save {probes(False)} v(vdd) i(vdd) i(viref) i(vdda) i(vbench) i(vddr) v(iref) v(ready) v(xdut.vdds)",
+            f"save {probes(False)} v(vdd) i(vdd) i(viref) i(vdda) i(vbench) i(vddr) v(iref) v(ready) v(xdut.vdds) v(clk)",
             f"tran 20p {stop:.0f}n",
-            f"meas tran vdd_avg avg i(vdd) from={leak_from:.0f}n to={leak_to:.0f}n",
-            f"meas tran iref_avg avg i(viref) from={leak_from:.0f}n to={leak_to:.0f}n",
-            f"meas tran vdda_avg avg i(vdda) from={leak_from:.0f}n to={leak_to:.0f}n",
-            f"meas tran vbench_avg avg i(vbench) from={leak_from:.0f}n to={leak_to:.0f}n",
-            f"meas tran vddr_avg avg i(vddr) from={leak_from:.0f}n to={leak_to:.0f}n",
-            f"meas tran iref_pin_max max v(iref) from={leak_from:.0f}n to={leak_to:.0f}n",
-            f"meas tran ready_pd_max max v(ready) from={leak_from:.0f}n to={leak_to:.0f}n",
-            f"meas tran vdds_pd avg v(xdut.vdds) from={leak_from:.0f}n to={leak_to:.0f}n",
+            *averages,
+            f"meas tran iref_pin_max max v(iref) {held_span}",
+            f"meas tran ready_pd_max max v(ready) {held_span}",
+            f"meas tran vdds_pd avg v(xdut.vdds) {held_span}",
+            f"meas tran clk_still_max max v(clk) from={quiet[0]:.0f}n to={quiet[1]:.0f}n",
             f"meas tran ready_woken find v(ready) at={release + PERIOD + 2:.1f}n",
-            "let i_vdd_na = -vdd_avg*1e9",
-            "let i_iref_na = iref_avg*1e9",
-            "let idd_na = i_vdd_na + i_iref_na",
+            "* the larger of the two averages is the figure",
+            "let idd_na = (idd_clock_na + idd_still_na + abs(idd_clock_na - idd_still_na))/2",
             "* array, bench drivers and reference, outside the macro's figure",
-            "let i_vdda_na = -vdda_avg*1e9",
-            "let i_vbench_na = -vbench_avg*1e9",
-            "let i_vddr_na = -vddr_avg*1e9",
+            "let i_vdda_na = -vdda_clock*1e9",
+            "let i_vbench_na = -vbench_clock*1e9",
+            "let i_vddr_na = -vddr_clock*1e9",
             "let iref_headroom_mv = (v(vdd)[0] - iref_pin_max)*1e3",
             "let ready_pd_mv = ready_pd_max*1e3",
             "let ready_frac = ready_woken/v(vdd)[0]",
-            "print idd_na i_vdd_na i_iref_na i_vdda_na i_vbench_na i_vddr_na iref_pin_max iref_headroom_mv ready_pd_mv vdds_pd ready_frac",
+            "print idd_na idd_clock_na idd_still_na i_vdd_clock_na i_iref_clock_na i_vdd_still_na i_iref_still_na",
+            "print i_vdda_na i_vbench_na i_vddr_na iref_pin_max iref_headroom_mv ready_pd_mv vdds_pd clk_still_max ready_frac",
             f"write standby.raw {probes(False)} i(vdd) v(xdut.vdds)",
             ".endc"]
-    write("standby", "* standby: power-down current from a settled operating point, then a wake-up read", body, schedule)
+    write("standby", "* standby: power-down current from a settled operating point, clock running and held, then a wake-up read", body, schedule)
 
 
 def energy():
