@@ -8,6 +8,7 @@ TEMP ?= 27
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq/wake_seq.vvp build/seq/wake_seq.spice build/seq/kit_cells.spice
+GDS := build/gds/sa_core.gds
 DECKS := benches/wake_read.sp benches/delay.sp benches/offset.cir benches/standby.sp benches/standby_breakdown.sp benches/energy.sp
 
 # Locked corner of each process
@@ -21,10 +22,13 @@ corner_fs := fs_hot
 
 all: build
 
-build: $(SEQ) $(DECKS)
+build: $(SEQ) $(DECKS) $(GDS)
 
 $(SEQ): rtl/wake_seq.sv rtl/build.sh rtl/synth.tcl ragsensewake/seqnet.py
 	bash rtl/build.sh
+
+$(GDS): layout/sa_core.py
+	$(PYTHON) layout/sa_core.py $@
 
 $(DECKS): benches/make_decks.py
 	$(PYTHON) benches/make_decks.py
@@ -57,7 +61,11 @@ test: build
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-layout model-check datasheet:
+layout: $(GDS)
+	$(PYTHON) layout/plot.py --gds $(GDS) --out doc/sa_core_layout.png
+	signoff run signoff/sa_core.toml
+
+model-check datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 2
 
 clean:

@@ -55,19 +55,20 @@ xenb_buf_n  gate_p   en_int   VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xenb_buf_p  gate_p   en_int   VBENCH VBENCH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Gate from VHI to BL
-* Near the supply only the PMOS conducts. At 1 um it settles the pair in well under
-* the 2.5 ns it is on, and as an HVT device it leaks little onto the floating pair.
+* Near the supply only the PMOS conducts. At 2 um it settles the pair within the 2.5 ns
+* it is on even at ss_cold, where the extracted core's wiring and Miller charge load each
+* line, and as an HVT device it leaks little onto the floating pair.
 * The NMOS is minimum, because it conducts only when a bench sets the pair well below the supply.
 * The half-width dummy, switched the other way, takes back the channel charge of the
 * pass PMOS. Without it the part of that charge which follows the 60 mV difference
 * widens the split by 0.8 mV at every corner.
-xbl_pass_p  BL gate_p VHI VBENCH sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xbl_pass_p  BL gate_p VHI VBENCH sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 xbl_pass_n  BL gate_n VHI VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbl_dummy   BL gate_n BL  VBENCH sky130_fd_pr__pfet_01v8_hvt w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+xbl_dummy   BL gate_n BL  VBENCH sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * Gate from VLO to BLB
-xblb_pass_p BLB gate_p VLO VBENCH sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xblb_pass_p BLB gate_p VLO VBENCH sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 xblb_pass_n BLB gate_n VLO VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xblb_dummy  BLB gate_n BLB VBENCH sky130_fd_pr__pfet_01v8_hvt w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+xblb_dummy  BLB gate_n BLB VBENCH sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 .ends split_driver

@@ -175,8 +175,8 @@ def gate_via(island, indices, y):
         cuts("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def dummy(island, side):
-    """Tie a dummy's gate and both strips together, then take the strips to VSS below."""
+def short_island(island, side):
+    """Tie a dummy island's gate and both strips together in li, so LVS drops it."""
     y = island.top if side == "top" else island.bottom
     for x in island.strips:
         box("li", x - 0.085, min(y, island.y0), x + 0.085, max(y, island.y1))
@@ -217,8 +217,8 @@ p1 = Island(-2.225, p2.y1 + 1.35, 4.0, 0.75, ["bottom", "top", "top", "bottom"],
 p1.tie_dummy(0, 0, "bottom")
 p1.tie_dummy(3, 4, "bottom")
 
-# pair buses; the outer strips carry the drains of the dummies' side
-pre_n_start, pre_p_start = p2.y0 + 0.7, p2.y0 + 3.3
+# pair buses: each side's drains to its trunk, the common source to src
+pre_n_start = p2.y0 + 0.7
 for row, left, right in ((p1, -LOAD, LOAD), (p2, LOAD, -LOAD)):
     low, high = row.y0 + 0.7, row.y0 + 3.3
     left_y, right_y = (low, high) if left < 0 else (high, low)
@@ -357,7 +357,7 @@ box("nsdm", row[0].x0 - 0.125, y - 0.125, row[-1].x1 + 0.125, y + 2.125)
 pair_bottom, pair_top = row[1].bottom, row[1].top
 rungs += [pair_bottom - 0.6, pair_top + 0.6]
 for island in row[0::2]:
-    dummy(island, "top")
+    short_island(island, "top")
     for x in island.strips:
         vwire("met1", x, rungs[-2], island.y0 + 0.1, M1)
 for level, gates, trunk in ((pair_bottom, ((1, 0), (3, 1)), PRE), (pair_top, ((1, 1), (3, 0)), -PRE)):
@@ -388,7 +388,7 @@ cross = [Island(-5.03 + index * 1.48, y, 3.0, 0.6, [side])
          for index, side in enumerate(["top", "top", "bottom", "top", "bottom", "top", "top"])]
 box("nsdm", cross[0].x0 - 0.125, y - 0.125, cross[-1].x1 + 0.125, y + 3.125)
 for island in cross[0::3]:
-    dummy(island, "top")
+    short_island(island, "top")
 levels = {"LATN": y + 0.4, "dn": y + 1.0, "VSS": y + 1.5, "dp": y + 2.0, "LATP": y + 2.6}
 for net, level in levels.items():
     if net == "VSS":
