@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit existed. The table keeps
-each finding with its failing case, its severity, what the design does about it, and the test or run that
-covers it. Cases S1 to S4 come from the second reading. Where a run is named, its figures are in the
-README's table of results.
+The plan was reviewed twice by reading and hand calculation, before any circuit existed, and once more
+with the first cut, whose benches were run at four crossings of the specification's ranges. The table
+keeps each finding with its failing case, its severity, what the design does about it, and the test or
+run that covers it. Cases S1 to S4 come from the second reading, and L1 to L9 from the review of the
+first cut. Where a run is named, its figures are in the README's table of results or in doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -100,9 +101,12 @@ README's table of results.
        energy, kickback, the model's agreement) are judged on the schematic, because the core is not drawn
        yet.
      - serious
-     - Not built yet. Once sa_core is drawn, it gets its own configuration of kind analog and its layout
-       key in the models configuration, so that the same rows simulate its extracted netlist.
-     - signoff/pending lists the drawn core and every such row.
+     - sa_core is drawn by ``layout/sa_core.py`` and signed off alone by ``signoff/sa_core.toml`` (KLayout
+       and Magic DRC, Netgen LVS, capacitance-only extraction). The macro's configuration lists sa_core
+       with its layout key, so every bench that instantiates the core simulates its extracted netlist.
+     - sense_delay, kickback, power_down_current and energy_per_read in the ``signoff run`` of the macro's
+       configuration, on the extracted core at every corner; core_decision in ``signoff run
+       signoff/sa_core.toml``. model_delay is not built yet: the model comes with the sequencer's flow.
    * - S2
      - The co-simulated sequencer has no supply, so a reset released before VDDS is up would pass wake_up
        while the kit cells miss E1.
@@ -124,3 +128,72 @@ README's table of results.
      - serious
      - READY is driven from sa_ctrl on VDD, as ready gated with not PD, and is low in power-down.
      - standby_ready_low.
+   * - L1
+     - Listing sa_core in place of its two children stops CI, since latch_offset and offset list the
+       children; leaving sa_core out of offset's cells would simulate a schematic copy of the core, so no
+       offset figure would see the layout.
+     - serious
+     - sa_core is listed with its layout key beside sa_preamp and sa_latch, which stay schematics for
+       latch_offset. The offset bench lists sa_core in its cells, so it simulates the extracted core.
+     - offset_sigma (30 samples at tt) and offset_systematic, on the extracted core, in the ``signoff run``
+       of the macro's configuration.
+   * - L2
+     - One output delay term can't fit both read polarities, and model_delay had no temperature ends.
+     - serious
+     - Not built yet: the model comes with the sequencer's flow. The locked limits now run model_delay at
+       -40 and 85 C.
+     - model_delay, listed in signoff/pending.
+   * - L3
+     - A model fitted at 60 mV makes model_delay a fit residual that no planted fault can move.
+     - serious
+     - Not built yet: the model, its fit and the planted circuit fault that must move it come with the
+       sequencer's flow.
+     - model_delay and the planted circuit fault of the model, both listed in signoff/pending.
+   * - L4
+     - With WAKE_CYCLES of 1 the flow finds no setup or hold path, and a false-pathed reset reads infinite
+       slack.
+     - serious
+     - Not built yet: the sequencer's OpenROAD flow and its SDC come next.
+     - logic_setup_slack and logic_hold_slack, listed in signoff/pending.
+   * - L5
+     - offset_sigma is a sigma about the mean, so an offset that the layout adds to every sample is judged
+       by no row.
+     - serious
+     - A project row, offset_systematic: the offset bench with no mismatch sample, at every corner, on the
+       extracted core, within plus or minus 1.5 mV. The first drawn core read 17 mV there, from unequal
+       junction areas in the latch rows, and was redrawn (doc/notes/layout-junction-offset.md). The README
+       prints the mean of the 30-sample run beside the sigma.
+     - offset_systematic in the ``signoff run`` of the macro's configuration, and in ``make crossings``
+       (doc/crossings.md).
+   * - L6
+     - Kickback at ff_hot was 9.65 mV against 1.8 to 4.0 mV at the other corners on the schematic, and drawn
+       coupling adds to it.
+     - serious
+     - The mend of L9 covers it: MOS hold capacitors on the preamplifier outputs keep the pair out of
+       triode when the latch fires (doc/notes/kickback-high-r-crossing.md). The layout puts a VSS shield
+       between BL/BLB and every latch net.
+     - kickback on the extracted core at every corner in the ``signoff run`` of the macro's configuration,
+       and at every crossing in ``make crossings`` (doc/crossings.md).
+   * - L7
+     - With CLK running, the power-down current at the cool corners is set by the clock's charge, not by
+       leakage (-0.34 nA at tt).
+     - minor
+     - standby also averages over a stretch with CLK held low, prints both (idd_clock_na, idd_still_na),
+       and idd_na is the larger.
+     - power_down_current at every corner, judged at ff_hot.
+   * - L8
+     - The preamplifier pair adds about 25 fF of gate to each bitline beside the array's 20 fF, so a real
+       read develops its split about twice as slowly as on the bare column.
+     - note
+     - Not built yet: the datasheet, which comes with the model and the flow, is to state the input
+       capacitance that the macro adds to BL and BLB.
+     - the datasheet, listed in signoff/pending.
+   * - L9
+     - ff transistors with high R and C at 1.98 V: kickback 14.4 mV at 85 C and 11.9 mV at -40 C on the
+       schematic, 0.6 mV from the limit before the layout adds any coupling.
+     - serious
+     - Two nfet_01v8 MOS capacitors of 4/0.75 on each preamplifier output absorb the latch's charge draw,
+       so the LVT pair stays near saturation (doc/notes/kickback-high-r-crossing.md). The crossing is the
+       corner ff_hot_high_rc of the macro's configuration, so every row runs there.
+     - kickback at ff_hot_high_rc on the extracted core in the ``signoff run`` of the macro's configuration;
+       the crossings run before and after the layout (doc/crossings.md).
