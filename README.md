@@ -1,6 +1,6 @@
 # ragsensewake
 
-ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. A small SystemVerilog sequencer brings the macro back, so that a read started on the first clock edge after PD falls gives valid data about 16.5 ns after the release.
+ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. A small SystemVerilog sequencer brings the macro back, so that a read started on the first clock edge after PD falls gives valid data about 16.7 ns after the release.
 
 ```
  IREF 10 uA ──> sa_bias ──VBN,VBC──┐
@@ -15,41 +15,48 @@ ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chi
  CLK ──────────> wake_seq (SystemVerilog, sky130_fd_sc_hd on VDDS) ──SEQ_READY, SEQ_HOLD──> sa_ctrl
 ```
 
-The preamplifier and latch form sa_core, the block that will be drawn. Every block is hand-written SPICE in `spice/`, with the reason for each device's size beside it, and estimated wire loads in a separate file per block that the level above instantiates.
+The preamplifier and latch form sa_core, the drawn block (`layout/sa_core.py`). Every block is hand-written SPICE in `spice/`, with the reason for each device's size beside it. The blocks that are not drawn have estimated wire loads in a separate file per block that the level above instantiates; the core's children have none, since the benches simulate the core from its extracted layout.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, kit models, junction areas and estimated wire loads), in the `signoff run signoff/ragsensewake.toml` of one `.ci/run` on a clean clone on 2026-12-25. That run took 710 s on 8 cores, and its last line was SIGNOFF OPEN, with every failing item on the pending list. No figure has been taken from an extracted layout or from the model yet, because neither exists. Where the specification states a row on extracted transistors, the schematic figure below does not yet meet that requirement, and signoff/pending says so.
+Every figure below comes from the `signoff run signoff/ragsensewake.toml` and `signoff run signoff/sa_core.toml` of one `.ci/run` on a clean clone on 2026-12-25, which took 748 s on 8 cores. Every bench that instantiates sa_core (preamplifier and StrongARM) simulates it from its extracted layout (Magic, capacitance only); the other blocks (bias, precharge, output latch, control) are simulated from their schematics with estimated wire loads, as the plan draws only the core, and the sequencer as kit cells or as co-simulated RTL, as the table of benches says. A figure marked "extracted" comes from such a bench. signoff labels these rows "met on the schematic", since the blocks around the core have no layout. No figure comes from the model, which does not exist yet. The macro's run ended SIGNOFF OPEN, with every failing item on the pending list; sa_core's ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| read_typical: wrong bits, pattern and complement after wake-up | 0 | 0 | tt | met |
-| read: wrong bits at every corner | 0 | 0 | all five corners | met |
-| sense_delay: SAE to DOUT 50%, 60 mV split, -40 C and 85 C | 2.0 ns | 0.946 ns | ss_cold at 85 C | met (schematic) |
-| offset_sigma: input-referred, no trim, 30 samples | 6.0 mV | 3.51 mV | tt | met |
-| offset_sigma_stretch | 4.0 mV | 3.51 mV | tt | met (stretch) |
-| mismatch_read: wrong decisions, 30 samples a corner | 0 | 0 | all five corners | met |
-| wake_up: PD release to the first correct read | 20 ns | 16.58 ns | ss_cold | met |
-| wake_up_stretch | 10 ns | 16.58 ns | ss_cold | unmet (stretch) |
-| power_down_current: VDD and IREF, CLK running | 20 nA | 0.70 nA | ff_hot | met (schematic) |
-| energy_per_read: 100 MHz, VDD and IREF | 2.8 pJ | 1.72 pJ | tt | met (schematic) |
-| kickback: bitline differential while the latch fires | 15 mV | 9.65 mV | ff_hot | met (schematic) |
-| model_delay: model against transistors | 15% | none | | unmet: no model yet |
+| read_typical: wrong bits, pattern and complement after wake-up | 0 | 0 | tt | met (extracted) |
+| read: wrong bits at every corner | 0 | 0 | all six corners | met (extracted) |
+| sense_delay: SAE to DOUT 50%, 60 mV split, -40 C and 85 C | 2.0 ns | 1.079 ns | ss_cold at 85 C | met (extracted) |
+| offset_sigma: input-referred, no trim, 30 samples | 6.0 mV | 3.89 mV (mean -0.56 mV) | tt | met (extracted) |
+| offset_sigma_stretch | 4.0 mV | 3.89 mV | tt | met (stretch, extracted) |
+| mismatch_read: wrong decisions, 30 samples a corner | 0 | 0 of 150 | the five corners of the specification | met (extracted) |
+| wake_up: PD release to the first correct read | 20 ns | 16.67 ns | ss_cold | met (extracted) |
+| wake_up_stretch | 10 ns | 16.67 ns | ss_cold | unmet (stretch) |
+| power_down_current: VDD and IREF, the larger of CLK running and CLK held low | 20 nA | 1.19 nA (0.73 nA CLK running, 1.19 nA CLK held) | ff_hot | met (extracted) |
+| energy_per_read: 100 MHz, VDD and IREF | 2.8 pJ | 1.83 pJ | tt | met (extracted) |
+| kickback: bitline differential while the latch fires | 15 mV | 2.60 mV | ff_hot_high_rc at 85 C | met (extracted) |
+| model_delay: model against the extracted transistors, -40 C and 85 C | 15% | none | | unmet: no model yet |
 | logic_bench: sequencer testbench and reset test | 0 | 0 failures | RTL, Icarus | met |
 | logic_setup_slack, logic_hold_slack, logic_route | | none | | unmet: no flow run yet |
 
-The project's own rows, in the same run:
+Kickback at each corner, worst of -40 C and 85 C (extracted): tt 1.08 mV, ss_cold 0.98 mV, ff_hot 1.12 mV, sf_cold 1.07 mV, fs_hot 1.02 mV, ff_hot_high_rc 2.60 mV. Before the core's output hold capacitors, the schematic read 9.65 mV at ff_hot and 14.4 mV at ff_hot_high_rc (doc/notes/kickback-high-r-crossing.md).
+
+The project's own rows, in the same runs:
 
 | Row | Bound | Figure | Where |
 |---|---|---|---|
-| wake_up_kit_cells: wake-up with the sequencer as kit cells on VDDS, from the settled power-down state | 20 ns | 16.58 ns | ss_cold |
-| standby_reads: reads after that wake-up | 0 | 0 | all five corners |
-| standby_wakes: READY 2 ns after the first edge after release | 0.9 VDD | 1.0 VDD | all five corners |
-| standby_ready_low: READY pin while PD is high | 50 mV | 0.02 mV | all five corners |
-| standby_iref_pin: opened IREF pin above VDD | -0.01 mV | 0 mV | all five corners |
+| offset_systematic: offset bench with no mismatch sample (extracted) | ±1.5 mV | -0.90 mV (from -0.90 to 0.12 mV) | ff_hot |
+| core_decision: latch clock to the falling StrongARM output at 60 mV, sa_core alone (extracted), -40 C and 85 C | 0.7 ns | 0.414 ns | ss_cold at 85 C |
+| core_decision_errors: wrong decisions of sa_core alone | 0 | 0 | all six corners |
+| wake_up_kit_cells: wake-up with the sequencer as kit cells on VDDS, from the settled power-down state | 20 ns | 16.67 ns | ss_cold |
+| standby_reads: reads after that wake-up | 0 | 0 | all six corners |
+| standby_wakes: READY 2 ns after the first edge after release | 0.9 VDD | 1.0 VDD | all six corners |
+| standby_ready_low: READY pin while PD is high | 50 mV | 0.02 mV | all six corners |
+| standby_iref_pin: opened IREF pin above VDD | -0.01 mV | 0 mV | all six corners |
 | energy_reads: wrong bits in the energy bench | 0 | 0 | tt |
 
-The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C). Design records made outside CI are in `doc/`: the StrongARM's own offset at its working common mode (`doc/latch_offset.md`), the power-down current by block (`doc/standby.md`), the review of the plan (`doc/design_review.rst`) and one note for each design failure met (`doc/notes/`).
+sa_core's own sign-off: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched by Netgen, 14.37 x 69.50 um (998.6 um²), 105 fF of extracted wiring, and the planted layout fault caught by LVS.
+
+The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and one of the project's own, ff_hot_high_rc (ff, 1.98 V, 85 C, high R and C), the crossing where kickback was worst, so that every row runs there too. The other crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md`. Design records made outside CI are in `doc/`: the crossings runs, the StrongARM's own offset at its working common mode (`doc/latch_offset.md`), the power-down current by block (`doc/standby.md`), the design review with the runs that cover each finding (`doc/design_review.rst`) and one note for each design failure met (`doc/notes/`).
 
 ## Getting started
 
@@ -60,7 +67,7 @@ bash .ci/setup && make sim
 bash .ci/setup && make test
 ```
 
-`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (710 s for the run behind the results table).
+`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also draws the core's GDS into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, and sa_core's layout alone), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (748 s for the run behind the results table).
 
 The project needs `signoff`, the sign-off command of this workplace, which is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
 
@@ -71,7 +78,9 @@ The project needs `signoff`, the sign-off command of this workplace, which is no
 | `make test` | pytest, `signoff run` of every configuration, the pending list |
 | `make latch-offset` | the StrongARM alone, 30 mismatch samples at its working common mode |
 | `make standby-breakdown` | power-down current of each block at ff_hot |
-| `make layout`, `make model-check`, `make datasheet` | not built yet; each stops with a message |
+| `make layout` | draws build/gds/sa_core.gds, writes doc/sa_core_layout.png from it, and runs `signoff run signoff/sa_core.toml` |
+| `make crossings` | the benches at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`, JOBS parallel runs, default 6); recorded in doc/crossings.md |
+| `make model-check`, `make datasheet` | not built yet; each stops with a message |
 
 ## Ports
 
@@ -98,15 +107,28 @@ The benches are plain ngspice decks in `benches/`, written by `benches/make_deck
 | Bench | What it does | Prints |
 |---|---|---|
 | wake_read | Analog top beside the sequencer co-simulated in Icarus through d_cosim. Wakes, writes a pattern, powers down, wakes, reads the sixteen cells, writes the complement and reads it back | errors, wake_ns |
-| delay | Top with the sequencer as kit cells. A priming read, then one read of each polarity with a 60 mV split set by bench transmission gates that open 1 ns before SAE | delay_ns, split_mv, kickback_mv, errors |
+| delay | Top with the sequencer as kit cells. A priming read, then one read of each polarity with a 60 mV split set by bench transmission gates (2 um pass devices with 1 um dummies) that open 1 ns before SAE | delay_ns, split_mv, kickback_mv, errors |
 | offset | Python bisection on the split, one ngspice process a sample (`ragsensewake/offset.py` with `benches/offset.cir`) | offset_mv |
 | standby | PD held from a settled operating point with CLK running, VDD and IREF currents over whole cycles, then a wake-up and two reads | idd_na, i_vdd_na, i_iref_na, iref_pin_max, ready_pd_mv, ready_frac, wake_ns, errors |
 | energy | Wakes, writes four cells, then twelve reads at 100 MHz; energy over the last ten | energy_pj, errors |
 | logic_bench | Self-checking Icarus testbench of the sequencer, with a reset test that fails on any unknown output | failures |
+| core_decision | sa_core alone (configuration signoff/sa_core.toml), fed from the real sa_bias and sa_ctrl's latch-clock edge, with a 60 mV input of each polarity | decision_ns, errors |
 
 A read counts as correct only when a StrongARM output falls below VDD/2 within 2 ns of SAE and DOUT then settles on the expected side (`ragsensewake/reads.py`). Patterns alternate in read order, so every measured read flips DOUT. A missing edge is printed as a failing value (1000 ns), never left out.
 
 The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and reads, split drivers, bench reference, at every corner) and of the sequencer's builds (`tests/cases/seq_*.sp`) are plain decks that are run by hand and are not part of CI.
+
+## Layout
+
+`layout/sa_core.py` draws sa_core with gdstk, by coordinates, with a few primitives of its own (`make layout`, or `python3 layout/sa_core.py build/gds/sa_core.gds`). The LVT input pair is a cross-quad with end dummies; tail and cascode units are interleaved; the res_high_po loads are interdigitated with dummy strips; the StrongARM's pairs are split into mirrored islands A B B A with dummies, so every drain strip has the same neighbours and the same junction area; p-tap and n-tap guard rings surround the devices; every differential net is routed as a mirrored pair; a VSS shield runs between BL/BLB and every latch net; the ports are labelled on metal in the top cell. `layout/plot.py` writes the picture below from the GDS with KLayout's Python module (`doc/sa_core_layout.png`, a generated file).
+
+![sa_core layout](doc/sa_core_layout.png)
+
+`signoff/sa_core.toml` signs off the core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS by Netgen, extraction with capacitance only, and the rows core_decision and core_decision_errors at the macro's six corners. The macro's configuration lists sa_core with its layout key, so every bench that instantiates the core (wake_read, delay, offset, standby, energy) simulates the extracted netlist; sa_preamp and sa_latch stay listed as schematics for latch_offset, which simulates the latch alone. No GDS or extraction output is committed.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt draws the sequencer's rail header as a standard-VT pfet_01v8 and must fail power_down_current; sync_reset gives the sequencer a synchronous reset and must fail logic_bench; pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS.
 
 ## Sequencer
 
@@ -118,4 +140,4 @@ The package `ragsensewake/` holds the measurement code (crossings with their edg
 
 ## Not built yet
 
-The drawn and extracted core, the real-number model and its comparison, the sequencer's OpenROAD flow, the datasheet, and two of the four planted faults are not built. `signoff/pending` lists each with its reason, and `make test` prints it.
+The real-number model and its comparison with the extracted core (model_delay), the sequencer's OpenROAD flow (logic_setup_slack, logic_hold_slack, logic_route), the datasheet, and the planted circuit fault that must move a figure of the model are not built. `signoff/pending` lists each with its reason, and `make test` prints it.

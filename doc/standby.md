@@ -1,19 +1,19 @@
 # Power-down current by block
 
-In power-down every block of the macro is left with leakage alone. The table splits the macro's power-down current at ff_hot (ff, 1.98 V, 85 C) by block. It comes from the schematic, in the run `make standby-breakdown`, which places the blocks of sa_analog on separate supply sources and otherwise matches the standby bench: PD held from a settled operating point, CLK running, the current averaged over four whole clock cycles.
+In power-down every block of the macro is left with leakage alone. The table splits the macro's power-down current at ff_hot (ff, 1.98 V, 85 C) by block. The first column comes from the schematic, in the run `make standby-breakdown` made before the core was drawn; the second from the same run on 2026-12-25 with sa_core simulated from its extracted layout and the other blocks from their schematics. The deck places the blocks of sa_analog on separate supply sources and otherwise matches the standby bench: PD held from a settled operating point, CLK running, the current averaged over four whole clock cycles.
 
-| Block | Current (nA) | What leaks |
-|---|---|---|
-| sa_bias | 0.007 | IREF switch (pfet_01v8_hvt), off with the pin at VDD |
-| sa_precharge | 0.049 | Precharge and equalizer pfet_01v8_hvt, off with the floating bitlines near 0.2 V |
-| sa_core | 0.161 | Preamplifier footer and LVT pair, StrongARM tail |
-| sa_srlatch | 0.259 | Output latch and driver, off pull-ups of the nodes that rest low |
-| sa_ctrl | 0.156 | Control gates, sequencer header and its reset detector |
-| IREF pin | 0.066 | Current from the bench reference into the opened pin |
-| Total | 0.698 | |
+| Block | Schematic (nA) | Extracted core (nA) | What leaks |
+|---|---|---|---|
+| sa_bias | 0.007 | 0.007 | IREF switch (pfet_01v8_hvt), off with the pin at VDD |
+| sa_precharge | 0.049 | 0.049 | Precharge and equalizer pfet_01v8_hvt, off with the floating bitlines near 0.2 V |
+| sa_core | 0.161 | 0.194 | Preamplifier footer and LVT pair, StrongARM tail |
+| sa_srlatch | 0.259 | 0.259 | Output latch and driver, off pull-ups of the nodes that rest low |
+| sa_ctrl | 0.156 | 0.157 | Control gates, sequencer header and its reset detector |
+| IREF pin | 0.066 | 0.066 | Current from the bench reference into the opened pin |
+| Total | 0.698 | 0.732 | |
 
-The standby bench itself gives 0.697 nA at ff_hot in the same conditions (`signoff run`, schematic), against the specification's 20 nA. The array cells have their own supply and are not counted.
+The standby bench itself gave 0.697 nA at ff_hot in the same conditions (`signoff run` before the core was drawn, schematic), against the specification's 20 nA. In the CI run behind the README's results (extracted core), it gives 0.73 nA at ff_hot with CLK running and 1.19 nA over the stretch with CLK held low, and power_down_current takes the larger. The array cells have their own supply and are not counted.
 
 The model gives far less leakage than the figures of the kit's Liberty files that the plan budgeted with (about 2.4 nA/um for an off pfet_01v8_hvt). On this machine the models give about 0.09 nA/um for that device at ff_hot, and 57 nA/um for an off pfet_01v8. No pfet_01v8 is off in power-down.
 
-With the clock running, charge from the CLK source reaches VDD through the sequencer's outputs and the header, so at the cooler corners the macro's figure is slightly negative (-0.34 nA at tt, -0.31 nA at ss_cold and sf_cold, schematic, in the standby bench of the CI run behind the README's results). With CLK held low, sa_ctrl draws +0.04 nA at tt. This was seen in scratch runs of the breakdown deck, and the path inside sa_ctrl was not traced further.
+With the clock running, charge from the CLK source reaches VDD through the sequencer's outputs and the header, so at the cooler corners the macro's figure is slightly negative (-0.34 nA at tt, -0.31 nA at ss_cold and sf_cold on the schematic, in the CI run before the core was drawn; -0.31, -0.28 and -0.29 nA with the extracted core, in the CI run behind the README's results). With CLK held low, sa_ctrl draws +0.04 nA at tt. This was seen in scratch runs of the breakdown deck, and the path inside sa_ctrl was not traced further. The standby bench now also averages over a stretch with CLK held low (idd_still_na), which reads 0.12 nA at tt, 0.09 nA at ss_cold and sf_cold and 0.58 nA at fs_hot with the extracted core, in that same run.
