@@ -17,7 +17,7 @@ STYLE = [
 parser = argparse.ArgumentParser()
 parser.add_argument("--gds", default="build/gds/sa_core.gds")
 parser.add_argument("--out", default="doc/sa_core_layout.png")
-parser.add_argument("--width", type=int, default=360)
+parser.add_argument("--width", type=int, default=260)
 parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"))
 options = parser.parse_args()
 
