@@ -309,8 +309,9 @@ for x, (low, high) in zip(strips, heads):
         via(x, low, "met1", "met3")
         via(x, high, "met1", "met2")
     else:
+        rail = -RAIL if x < 0 else RAIL
         for head in (low, high):
-            box("li", min(x, -RAIL if x < 0 else RAIL), head - 0.1, max(x, -RAIL if x < 0 else RAIL), head + 0.1)
+            box("li", min(x, rail), head - 0.1, max(x, rail), head + 0.1)
 vdd_load = heads[1][1]
 hwire("met2", -VDD_RAIL - 0.25, VDD_RAIL + 0.25, vdd_load, M2)
 for x in (-VDD_RAIL, VDD_RAIL):
@@ -479,8 +480,8 @@ for x in (-CROSS, CROSS):
     vwire("met3", x, gate_y + 0.4, joins["LATP"] + 0.2, M3)
 for x in (-LAT, LAT):
     vwire("met3", x, cross_bottom - 0.2, top, M3)
-for x in (-VDD_RAIL, VDD_RAIL):
-    hwire("met1", min(x, -ring_x), max(x, ring_x) if x > 0 else -ring_x, ring_bottom, M1)
+for x, end in ((-VDD_RAIL, -ring_x), (VDD_RAIL, ring_x)):
+    hwire("met1", min(x, end), max(x, end), ring_bottom, M1)
     via(x, ring_bottom, "met1", "met3")
     vwire("met3", x, vdd_load - 0.2, top, M3)
 
