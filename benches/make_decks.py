@@ -289,11 +289,13 @@ def standby():
     held_span = f"from={running[0]:.0f}n to={quiet[1]:.0f}n"
     release = held * PERIOD + PD_DELAY
 
-    # Average each supply over whole cycles, with the clock running and with it held low
-    averages = []
+    # Average the macro's supplies over whole cycles, with the clock running and with it held low;
+    # the array, bench drivers and reference only with the clock running
+    span = f"from={running[0]:.0f}n to={running[1]:.0f}n"
+    averages = [f"meas tran {source}_clock avg i({source}) {span}" for source in ("vdda", "vbench", "vddr")]
     for label, (start, end) in (("clock", running), ("still", quiet)):
         span = f"from={start:.0f}n to={end:.0f}n"
-        averages += [f"meas tran {source}_{label} avg i({source}) {span}" for source in ("vdd", "viref", "vdda", "vbench", "vddr")]
+        averages += [f"meas tran {source}_{label} avg i({source}) {span}" for source in ("vdd", "viref")]
         averages += [f"let i_vdd_{label}_na = -vdd_{label}*1e9",
                      f"let i_iref_{label}_na = viref_{label}*1e9",
                      f"let idd_{label}_na = i_vdd_{label}_na + i_iref_{label}_na"]
