@@ -102,7 +102,7 @@ A read cycle runs from a rising CLK edge: PCH from 0 to 2 ns, the word line (or 
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`, written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent. Edit the plan there and run `python3 benches/make_decks.py`. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. The bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
+The benches are plain ngspice decks in `benches/`. All but core_decision are written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent; edit the plan there and run `python3 benches/make_decks.py`. core_decision, which drives sa_core alone, is written by hand. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. In the macro's benches the bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
 
 | Bench | What it does | Prints |
 |---|---|---|
