@@ -74,7 +74,7 @@ first cut. Where a run is named, its figures are in the README's table of result
      - serious
      - The offset bench keeps one ngspice process a sample; delay sets its split with bench drivers in one
        transient of five cycles.
-     - ``.ci/run`` prints its elapsed time. The run behind the README's results took 748 s on 8 cores.
+     - ``.ci/run`` prints its elapsed time. The run behind the README's results took 788 s on 8 cores.
    * - R9
      - The sequencer's clock costs about 0.1 pJ a cycle.
      - minor

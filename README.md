@@ -19,7 +19,7 @@ The preamplifier and latch form sa_core, the drawn block (`layout/sa_core.py`). 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ragsensewake.toml` and `signoff run signoff/sa_core.toml` of one `.ci/run` on a clean clone on 2026-12-25, which took 748 s on 8 cores. Every bench that instantiates sa_core (preamplifier and StrongARM) simulates it from its extracted layout (Magic, capacitance only); the other blocks (bias, precharge, output latch, control) are simulated from their schematics with estimated wire loads, as the plan draws only the core, and the sequencer as kit cells or as co-simulated RTL, as the table of benches says. A figure marked "extracted" comes from such a bench. signoff labels these rows "met on the schematic", since the blocks around the core have no layout. No figure comes from the model, which does not exist yet. The macro's run ended SIGNOFF OPEN, with every failing item on the pending list; sa_core's ended SIGNOFF PASS.
+Every figure below comes from the `signoff run signoff/ragsensewake.toml` and `signoff run signoff/sa_core.toml` of one `.ci/run` on a clean clone on 2026-12-25, which took 788 s on 8 cores. Every bench that instantiates sa_core (preamplifier and StrongARM) simulates it from its extracted layout (Magic, capacitance only); the other blocks (bias, precharge, output latch, control) are simulated from their schematics with estimated wire loads, as the plan draws only the core, and the sequencer as kit cells or as co-simulated RTL, as the table of benches says. A figure marked "extracted" comes from such a bench. signoff labels these rows "met on the schematic", since the blocks around the core have no layout. No figure comes from the model, which does not exist yet. The macro's run ended SIGNOFF OPEN, with every failing item on the pending list; sa_core's ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ bash .ci/setup && make sim
 bash .ci/setup && make test
 ```
 
-`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also draws the core's GDS into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, and sa_core's layout alone), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (748 s for the run behind the results table).
+`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also draws the core's GDS into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, and sa_core's layout alone), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (788 s for the run behind the results table).
 
 The project needs `signoff`, the sign-off command of this workplace, which is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
 
