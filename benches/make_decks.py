@@ -301,7 +301,7 @@ def standby():
                      f"let idd_{label}_na = i_vdd_{label}_na + i_iref_{label}_na"]
     body = [*includes(False), "", *periphery(), "", *sources, "", *macro(False), "",
             ".control",
-            f"save {probes(False)} v(vdd) i(vdd) i(viref) i(vdda) i(vbench) i(vddr) v(iref) v(ready) v(xdut.vdds) v(clk)",
+            f"save {probes(False)} v(vdd) i(vdd) i(viref) i(vdda) i(vbench) i(vddr) v(iref) v(ready) v(xdut.vdds) v(clk) v(xdut.seq_rst_n)",
             f"tran 20p {stop:.0f}n",
             *averages,
             f"meas tran iref_pin_max max v(iref) {held_span}",
@@ -309,6 +309,10 @@ def standby():
             f"meas tran vdds_pd avg v(xdut.vdds) {held_span}",
             f"meas tran clk_still_max max v(clk) from={quiet[0]:.0f}n to={quiet[1]:.0f}n",
             f"meas tran ready_woken find v(ready) at={release + PERIOD + 2:.1f}n",
+            "* sequencer reset release after the CLK edge that launched PD's fall, for the flow's SDC",
+            f"meas tran clk_launch when v(clk)={{vdd/2}} rise=1 from={held * PERIOD - 1:.0f}n",
+            f"meas tran rst_release when v(xdut.seq_rst_n)={{vdd/2}} rise=1 from={release:.1f}n",
+            "let release_ns = (rst_release - clk_launch)*1e9",
             "* the larger of the two averages is the figure",
             "let idd_na = (idd_clock_na + idd_still_na + abs(idd_clock_na - idd_still_na))/2",
             "* array, bench drivers and reference, outside the macro's figure",
@@ -320,6 +324,7 @@ def standby():
             "let ready_frac = ready_woken/v(vdd)[0]",
             "print idd_na idd_clock_na idd_still_na i_vdd_clock_na i_iref_clock_na i_vdd_still_na i_iref_still_na",
             "print i_vdda_na i_vbench_na i_vddr_na iref_pin_max iref_headroom_mv ready_pd_mv vdds_pd clk_still_max ready_frac",
+            "print release_ns",
             f"write standby.raw {probes(False)} i(vdd) v(xdut.vdds)",
             ".endc"]
     write("standby", "* standby: power-down current from a settled operating point, clock running and held, then a wake-up read", body, schedule)
