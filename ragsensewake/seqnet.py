@@ -377,7 +377,13 @@ def spice_name(net):
     return re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
-def build_netlist(module, subcircuits, directions):
+def has_devices(lines):
+    """Tell whether a subcircuit holds any device, as a tap or fill cell does not."""
+    body = [line.split() for line in lines[1:-1]]
+    return any(words and words[0][0].upper() not in "*+." for words in body)
+
+
+def build_netlist(module, subcircuits, directions, port_order=None):
     nets = Nets()
     constants = {}
 
@@ -390,9 +396,14 @@ def build_netlist(module, subcircuits, directions):
         else:
             nets.join(target[1], source[1])
 
-    # Name the ports
+    # Name the ports, in the order that the macro instantiates them
+    if port_order is None:
+        port_order = module.ports
+    elif sorted(port_order) != sorted(module.ports):
+        raise NetlistError(f"the port order {' '.join(port_order)} does not list the module's ports "
+                           f"{' '.join(module.ports)}")
     port_bits = []
-    for port in module.ports:
+    for port in port_order:
         if port not in module.directions:
             raise NetlistError(f"port {port} has no direction")
         if port in module.ranges:
@@ -419,8 +430,19 @@ def build_netlist(module, subcircuits, directions):
             names[root] = candidate
         return names[root]
 
+    # Leave out cells with no devices (taps and fills)
+    instances = []
+    left_out = {}
+    for cell, instance, pins in module.instances:
+        key = cell.lower()
+        if key in subcircuits and not has_devices(subcircuits[key]):
+            if any(bit is not None for bit in pins.values()):
+                raise NetlistError(f"instance {instance} is a {cell}, which has no devices, yet has signal pins")
+            left_out[key] = left_out.get(key, 0) + 1
+        else:
+            instances.append((cell, instance, pins))
+
     # Add one tie cell for any constant left in the netlist
-    instances = list(module.instances)
     tie_needed = set(constants)
     for _, _, pins in instances:
         for bit in pins.values():
@@ -472,7 +494,7 @@ def build_netlist(module, subcircuits, directions):
             else:
                 connections.append(node(bit[1]))
         lines.append(f"X{spice_name(instance)} {' '.join(connections)} {cell}")
-    return [name.upper() for name in port_bits], lines, used
+    return [name.upper() for name in port_bits], lines, used, left_out
 
 
 def write_files(module, ports, lines, used, source, netlist_path, cells_path):
@@ -498,16 +520,18 @@ def write_files(module, ports, lines, used, source, netlist_path, cells_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Turn the synthesised sequencer into kit-cell SPICE.")
-    parser.add_argument("verilog", nargs="?", default="build/seq/wake_seq_synth.v")
+    parser = argparse.ArgumentParser(description="Turn the sequencer's gate netlist into kit-cell SPICE.")
+    parser.add_argument("verilog", nargs="?", default="build/flow/results/sky130hd/wake_seq/base/6_final.v")
     parser.add_argument("--top", default="wake_seq")
+    parser.add_argument("--ports", help="the subcircuit's pin order, as names separated by spaces "
+                        "(default: the Verilog module's order)")
     parser.add_argument("--netlist", default="build/seq/wake_seq.spice")
     parser.add_argument("--cells", default="build/seq/kit_cells.spice")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     args = parser.parse_args(argv)
 
     try:
-        # Read the synthesised netlist
+        # Read the gate netlist
         report(f"reading {args.verilog}")
         module = read_verilog(args.verilog, args.top)
         report(f"{len(module.instances)} instances, ports {' '.join(module.ports)}")
@@ -517,13 +541,18 @@ def main(argv=None):
         report(f"{len(subcircuits)} kit subcircuits read")
 
         # Build and write
-        ports, lines, used = build_netlist(module, subcircuits, directions)
+        port_order = args.ports.split() if args.ports else None
+        ports, lines, used, left_out = build_netlist(module, subcircuits, directions, port_order)
         devices = write_files(module, ports, lines, used, args.verilog, args.netlist, args.cells)
     except (NetlistError, OSError) as error:
         print(f"seqnet: error: {error}", file=sys.stderr)
         return 1
 
     report(f"cells used: {', '.join(sorted(used))}")
+    if left_out:
+        counts = ", ".join(f"{count} {name}" for name, count in sorted(left_out.items()))
+        report(f"left out, as they hold no devices: {counts}")
+    report(f"subcircuit pins: {' '.join(ports + list(SUPPLY_NODES))}")
     report(f"wrote {args.netlist} ({len(lines)} instances) and {args.cells} ({devices} MOS lines with junctions)")
     return 0
 

@@ -132,7 +132,58 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 ## Sequencer
 
-`rtl/wake_seq.sv` counts WAKE_CYCLES rising edges (default 1) after its reset is released, holding precharge, then raises ready. `rtl/build.sh` compiles it for ngspice's d_cosim with Icarus and synthesises it with Yosys to sky130_fd_sc_hd cells. `ragsensewake/seqnet.py` writes the synthesised netlist as a SPICE subcircuit of kit cells on VDDS, with a copy of each cell that has junction areas added (the kit's netlists give none). All three land in `build/seq/`.
+`rtl/wake_seq.sv` counts WAKE_CYCLES rising edges (default 1) after its reset is released, holding precharge, then raises ready. `rtl/build.sh`, which `make build` runs, compiles it for ngspice's d_cosim with Icarus, takes it through the stock OpenROAD flow on sky130hd (`bash flow/run.sh flow`), and then has `ragsensewake/seqnet.py` write the flow's final netlist (`6_final.v`) as a SPICE subcircuit of kit cells on VDDS. Beside it goes a copy of each cell used, with junction areas added (the kit's netlists give none). The flow writes its ports in alphabetical order, so the subcircuit is given the pin order in which `spice/ragsensewake.spice` instantiates it. The flow's files land in `build/flow/`, the Icarus build and the two SPICE files in `build/seq/`.
+
+### Flow
+
+`flow/config.mk` configures the flow, `flow/wake_seq.sdc` constrains it, and `flow/run.sh` runs `make -f $FLOW_HOME/Makefile finish` with every output under `build/flow/`. The flow's own synthesis reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang) and takes WAKE_CYCLES from VERILOG_TOP_PARAMS, 1 unless the environment sets it. The die is fixed at 40 x 40 um around a core of 29.9 x 29.92 um. Timing repair runs at the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a hold margin of 0.1 ns, on 2 cores. The flow's targets are files, so a second run with nothing changed redoes no stage but the GDS merge, whose target the flow always remakes (3 s). The targets do not depend on config.mk or on WAKE_CYCLES, so `run.sh` starts afresh when either has changed since the last run.
+
+With WAKE_CYCLES of 1 the sequencer is one reset flip-flop whose D is tied high, and it has no register-to-register path. Its timed paths are the recovery and removal of its reset and its two outputs. Every delay counts from the CLK edge at the macro's pin, where the benches measure it, and the clock is propagated from there. Cells and nets are derated by 5% early and late.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 10 ns period, 80 ps edges | the benches' clock |
+| rst_n | input delay 2.084 ns max and 0.555 ns min, 20 to 80% rise 0.19 ns max and 0.10 ns min | release of the VDDS detector in sa_ctrl (below) |
+| pch_hold | at sa_ctrl's input within 1.5 ns of the edge, 4 fF load | the precharge phase ends at 2 ns |
+| ready | at sa_ctrl's input within 5 ns of the edge, 4 fF load | SAE rises at 6 ns |
+
+The standby bench prints release_ns, the time from the CLK edge that launched PD's fall to the rise of seq_rst_n. With the flow's netlist on VDDS it reads 1.284 ns at ss_cold and 0.755 ns at ff_hot (`signoff sim` of standby on the extracted core, table below), with PD launched 0.2 ns after the edge. The port table allows PD from 0 to 1 ns after the edge, so the input delay runs from 0.755 - 0.2 to 1.284 + 0.8 ns. The slews come from the same two runs' decks, rerun by hand in ngspice with a 20 to 80% measure of seq_rst_n added.
+
+The final netlist holds these cells:
+
+| Instance | Cell | Function |
+|---|---|---|
+| `ready$_DFF_PN0_` | sky130_fd_sc_hd__dfrtp_1 | the flag behind ready and pch_hold |
+| `ready$_DFF_PN0__1` | sky130_fd_sc_hd__conb_1 | ties D high |
+| `_1_` | sky130_fd_sc_hd__inv_1 | pch_hold |
+| `input2` | sky130_fd_sc_hd__clkdlybuf4s15_1 | rst_n port buffer |
+| `output3`, `output4` | sky130_fd_sc_hd__clkdlybuf4s15_1 | pch_hold and ready port buffers |
+
+The flow's port buffering chose clkdlybuf4s15_1. Clock tree synthesis adds no buffer for the one sink, so clk drives the flip-flop directly. The flow's `write_verilog` leaves out its 13 tapvpwrvgnd_1 tap cells and 107 fill cells (fill_1, fill_2, fill_4 and fill_8) as physical-only cells. Their kit netlists hold no device, so the transistor benches lose nothing, and `seqnet.py` also leaves out any such cell that a netlist does contain. The platform places no decap cells. Each kit cell of the netlist has a `[[cell]]` entry in `signoff/ragsensewake.toml` and stands in the offset bench's cell list, and `tests/test_seqnet.py` checks both against `build/seq/kit_cells.spice`.
+
+The bench logic_flow (`bash flow/run.sh`) runs the flow as above, then times `6_final.odb` in OpenROAD at each corner alone. Each session extracts the routed wires with OpenRCX from the kit's max (slow) or min (fast) calibre rules, reads the SDC, and has recovery and removal checks switched on (`sta_recovery_removal_checks_enabled`). The bench prints each check of the reset pin and the outputs, then setup_slack_ns and hold_slack_ns, each the worse corner with recovery and removal included, and route_violations, the markers in the detailed router's report `5_route_drc.rpt`. Reports and logs are in `build/flow/timing/`. It exits with an error when the flow stops, a report is missing, or the reset pin or an output is not timed both ways at a corner, so an infinite slack never passes.
+
+Slacks in ns from `signoff sim signoff/ragsensewake.toml logic_flow` on 2026-12-25, on the routed netlist above:
+
+| Check | slow | fast |
+|---|---|---|
+| rst_n recovery | 7.970 | 7.918 |
+| rst_n removal | 0.225 | 0.476 |
+| pch_hold setup | 0.252 | 1.082 |
+| pch_hold hold | 1.038 | 0.346 |
+| ready setup | 3.817 | 4.612 |
+| ready hold | 0.981 | 0.332 |
+
+It printed setup_slack_ns = 0.2521, hold_slack_ns = 0.2246 and route_violations = 0. The flow's KLayout deck (`make drc` in `build/flow`, run by hand) finds no fault in `6_final.gds`. Magic's full rules flag licon.8a six times, each inside one of the three clkdlybuf4s15_1 cells' own layout, and nothing beside the tie cell, so conb_1 is given no placement padding.
+
+The macro's benches with this netlist, each a `signoff sim` of one bench at one corner on 2026-12-25, with sa_core extracted and the blocks around it from their schematics as in the results table:
+
+| Bench | Corner | Figures |
+|---|---|---|
+| standby | ff_hot | idd_na 1.151 nA (0.814 nA with CLK running, 1.151 nA with CLK held), ready_frac 1, errors 0, release_ns 0.755, wake_ns 16.29 |
+| standby | ss_cold | idd_na 0.092 nA (-0.177 nA with CLK running, 0.092 nA with CLK held), ready_frac 1, errors 0, release_ns 1.284, wake_ns 16.67 |
+| delay | tt | delay_ns 0.629 to 0.701 at 27 C and at most 0.734 at -40 C and 85 C, kickback at most 0.785 mV, errors 0 (also in 30 mismatch samples) |
+| energy | tt | energy_pj 1.831, errors 0 |
 
 ## Python
 
