@@ -1,20 +1,30 @@
 #!/usr/bin/env bash
-# Sequencer testbench in Icarus
+# Sequencer and model testbenches in Icarus
 set -euo pipefail
 out=${SIGNOFF_DIR:-build/logic_bench}
 mkdir -p "$out"
+total=0
 
-# Compile and run
-echo "logic_bench: compiling rtl/wake_seq_tb.sv"
-iverilog -g2012 -Wall -s wake_seq_tb -o "$out/wake_seq_tb.vvp" rtl/wake_seq.sv rtl/wake_seq_tb.sv
-echo "logic_bench: running"
-vvp -n "$out/wake_seq_tb.vvp" > "$out/wake_seq_tb.log" 2>&1 || true
-grep -E "^FAIL" "$out/wake_seq_tb.log" | head -20 || true
+# Compile, run and count the failures of one testbench
+run_bench() {
+  local top=$1
+  shift
+  echo "logic_bench: compiling $top"
+  iverilog -g2012 -Wall -s "$top" -o "$out/$top.vvp" "$@"
+  echo "logic_bench: running $top"
+  vvp -n "$out/$top.vvp" > "$out/$top.log" 2>&1 || true
+  grep -E "^FAIL" "$out/$top.log" | head -20 || true
+  local count
+  count=$(grep -E "^failures = [0-9]+$" "$out/$top.log" | tail -1 | sed 's/failures = //' || true)
+  if [[ -z "$count" ]]; then
+    echo "logic_bench: $top printed no failure count; see $out/$top.log" >&2
+    exit 1
+  fi
+  echo "logic_bench: $top, $count failures"
+  total=$((total + count))
+}
 
-# Report the count, which the testbench prints last
-count=$(grep -E "^failures = [0-9]+$" "$out/wake_seq_tb.log" | tail -1 || true)
-if [[ -z "$count" ]]; then
-  echo "logic_bench: the testbench printed no failure count; see $out/wake_seq_tb.log" >&2
-  exit 1
-fi
-echo "$count"
+run_bench wake_seq_tb rtl/wake_seq.sv rtl/wake_seq_tb.sv
+run_bench sa_model_tb rtl/wake_seq.sv rtl/sa_model.sv rtl/sa_model_tb.sv
+
+echo "failures = $total"

@@ -1,0 +1,324 @@
+"""Model fit from block simulations, and the model against the transistors"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import Error, command, raw
+from .measure import MissingEdge, crossing, value_at, window
+from .offset import ERROR_LINE, NUMBER, header_vdd
+from .reads import Bench, read_schedule
+
+ROOT = Path(__file__).resolve().parents[1]
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+MODEL_SOURCES = ("rtl/wake_seq.sv", "rtl/sa_model.sv", "rtl/model_check_tb.sv")
+JUDGED_SPLIT_V = 0.060
+FIT_READS = 8
+FIT_FIRST_SAE_NS = 26.0
+PERIOD_NS = 10.0
+BIAS_SETTLED_NS = 25.0
+AWAKE_SPAN = (22e-9, 25e-9)
+SAE_HIGH = 3.4e-9
+FIT_RESIDUAL = 0.10
+V_SAT_GRID = np.geomspace(0.02, 2.0, 241)
+FAILING_NS = 1000.0
+
+
+class FitError(Error):
+    """A block simulation gave no parameter, or the fit does not hold."""
+
+
+def report(message):
+    print(f"model_check: {message}", file=sys.stderr, flush=True)
+
+
+# ngspice runs
+
+def run_ngspice(name, lines, directory):
+    """Write NAME.cir from its lines, run it in batch mode and return its output."""
+    deck = directory / f"{name}.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    report(f"running ngspice on {deck.name}")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise Error("ngspice is not on PATH") from None
+    output = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise Error(f"ngspice exited with status {result.returncode} on {deck.name}; see {name}.log")
+    for text in output.splitlines():
+        if ERROR_LINE.search(text):
+            raise Error(f"ngspice error on {deck.name}: {text.strip()}")
+    return output
+
+
+def body_deck(title, header, netlist, body):
+    """A deck of the signoff header and netlist, then a body file of the project."""
+    return [title, f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
+            f'.include "{(ROOT / body).resolve()}"', ".end"]
+
+
+def printed(output, name):
+    """The value of 'name = number' in ngspice's output, which must be printed exactly once."""
+    values = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", output, re.IGNORECASE | re.MULTILINE)
+    if len(values) != 1:
+        raise FitError(f"expected one value of {name} in the output, found {len(values)}")
+    return float(values[0])
+
+
+# Preamplifier gain and pole
+
+def fit_preamp(header, netlist, directory):
+    output = run_ngspice("model_preamp", body_deck("model_preamp", header, netlist, "benches/model_preamp.cir"),
+                         directory)
+    gain = printed(output, "gain")
+    tau_ns = printed(output, "tau_pre_ns")
+    if not 1.0 < gain < 20.0:
+        raise FitError(f"preamplifier gain {gain:.3f} from the DC sweep is outside 1 to 20")
+    if not 0.0 < tau_ns < 5.0:
+        raise FitError(f"preamplifier time constant {tau_ns:.4f} ns is outside 0 to 5 ns")
+    return gain, tau_ns
+
+
+# StrongARM, control and output terms
+
+def output_terms(waves, vdd):
+    """Output latch alone: bench edge on S_B or R_B to DOUT, rising and falling."""
+    time = raw.vector(waves, "time")
+    half = vdd / 2
+    try:
+        set_edge = crossing(time, raw.vector(waves, "v(sb)"), half, "fall")
+        reset_edge = crossing(time, raw.vector(waves, "v(rb)"), half, "fall")
+        dout = raw.vector(waves, "v(dout_alone)")
+        rise = crossing(time, dout, half, "rise", after=set_edge, before=set_edge + 2e-9) - set_edge
+        fall = crossing(time, dout, half, "fall", after=reset_edge, before=reset_edge + 2e-9) - reset_edge
+    except MissingEdge as missing:
+        raise FitError(f"output latch alone: {missing}") from None
+    return rise, fall
+
+
+def core_reads(waves, vdd):
+    """Control time, clock to DOUT and split of each read of the core deck."""
+    time = raw.vector(waves, "time")
+    wave = {name: raw.vector(waves, f"v({name})") for name in ("sae", "sae_int", "bl", "blb", "latp", "latn", "dout")}
+    half = vdd / 2
+    reads = []
+    for index in range(FIT_READS):
+        nominal = (FIT_FIRST_SAE_NS + index * PERIOD_NS) * 1e-9
+        try:
+            sae = crossing(time, wave["sae"], half, "rise", after=nominal - 0.5e-9, before=nominal + 0.5e-9)
+            clock = crossing(time, wave["sae_int"], half, "rise", after=sae, before=sae + SAE_HIGH)
+            split = value_at(time, wave["bl"], sae) - value_at(time, wave["blb"], sae)
+            falling, holding = ("latn", "latp") if split > 0 else ("latp", "latn")
+            fall = crossing(time, wave[falling], half, "fall", after=clock, before=sae + SAE_HIGH)
+            settled = sae + SAE_HIGH
+            if not (value_at(time, wave[holding], settled) > half > value_at(time, wave[falling], settled)):
+                raise FitError(f"read {index + 1}: the StrongARM outputs have not parted 3 ns after SAE")
+            edge = "rise" if split > 0 else "fall"
+            output = crossing(time, wave["dout"], half, edge, after=clock, before=sae + SAE_HIGH)
+        except MissingEdge as missing:
+            raise FitError(f"read {index + 1} of the core deck: {missing}") from None
+        reads.append({"split": split, "control": clock - sae, "to_dout": output - clock, "edge": edge})
+    return reads
+
+
+def fit_regeneration(splits, decisions, gain):
+    """t0 (ns), tau_r (ns), v_sat (V) and the worst relative residual of
+    t = t0 + tau_r ln(v_sat / imbalance), imbalance = v_sat tanh(A |v| / v_sat),
+    from splits in volts and decision times in ns; v_sat is searched on a grid."""
+    splits = np.abs(np.asarray(splits, dtype=float))
+    decisions = np.asarray(decisions, dtype=float)
+    if splits.shape != decisions.shape or len(splits) < 3 or len(set(splits.round(6))) < 3:
+        raise FitError(f"the fit needs three or more distinct splits, got {len(set(splits.round(6)))}")
+    if not (np.all(np.isfinite(splits)) and np.all(np.isfinite(decisions))):
+        raise FitError("a split or decision time is not a number")
+    if splits.min() < 5e-3 or splits.max() > 35e-3:
+        raise FitError(f"fit splits run from {splits.min() * 1e3:.2f} to {splits.max() * 1e3:.2f} mV, "
+                       "not within 5 to 35 mV")
+    if decisions.min() <= 0:
+        raise FitError(f"a decision time of {decisions.min():.4f} ns is not positive")
+
+    # Regress on ln(imbalance) for each v_sat and keep the closest
+    best = None
+    for saturation in V_SAT_GRID:
+        imbalance = np.log(saturation * np.tanh(gain * splits / saturation))
+        slope, intercept = np.polyfit(imbalance, decisions, 1)
+        residual = float(np.max(np.abs(decisions - (intercept + slope * imbalance)) / decisions))
+        if slope < 0 and (best is None or residual < best[0]):
+            best = (residual, saturation, -slope, intercept)
+    if best is None:
+        raise FitError("the decision time does not fall with the split")
+    worst, saturation, tau_regen_ns, intercept = best
+    if worst > FIT_RESIDUAL:
+        raise FitError(f"the regeneration fit misses a decision time by {worst * 100:.1f}%, "
+                       f"more than {FIT_RESIDUAL * 100:g}%")
+    return intercept - tau_regen_ns * math.log(saturation), tau_regen_ns, saturation, worst
+
+
+def fit_core(header, netlist, directory, vdd, gain):
+    run_ngspice("model_core", body_deck("model_core", header, netlist, "benches/model_core.cir"), directory)
+    waves = raw.read(directory / "model_core.raw")
+    out_rise, out_fall = output_terms(waves, vdd)
+    reads = core_reads(waves, vdd)
+
+    # Take the decision as the output latch sees it: clock to DOUT, less the latch's own delay.
+    # The StrongARM output's own VDD/2 crossing comes early at small splits, while both outputs
+    # still fall together, so it marks no decision.
+    for read in reads:
+        read["decision"] = read["to_dout"] - (out_rise if read["edge"] == "rise" else out_fall)
+        report(f"split {read['split'] * 1e3:+7.2f} mV: control {read['control'] * 1e9:.4f} ns, "
+               f"clock to DOUT {read['to_dout'] * 1e9:.4f} ns, decision {read['decision'] * 1e9:.4f} ns")
+
+    splits = np.array([abs(read["split"]) for read in reads])
+    decisions = np.array([read["decision"] * 1e9 for read in reads])
+    t0_ns, tau_regen_ns, saturation, worst = fit_regeneration(splits, decisions, gain)
+    report(f"fit: v_sat {saturation * 1e3:.1f} mV, tau_r {tau_regen_ns:.4f} ns, t0 {t0_ns:.4f} ns, "
+           f"worst residual {worst * 100:.2f}%")
+
+    # Bias settling and reset release after PD falls
+    time = raw.vector(waves, "time")
+    pd = raw.vector(waves, "v(pd)")
+    vbn = raw.vector(waves, "v(vbn)")
+    reset = raw.vector(waves, "v(seq_rst_n)")
+    try:
+        released = crossing(time, pd, vdd / 2, "fall")
+        settled = value_at(time, vbn, BIAS_SETTLED_NS * 1e-9)
+        ninety = crossing(time, vbn, 0.9 * settled, "rise", after=released)
+        reset_up = crossing(time, reset, vdd / 2, "rise", after=released)
+    except MissingEdge as missing:
+        raise FitError(f"power-down release in the core deck: {missing}") from None
+
+    # Average the supply and IREF currents while awake, before the first read
+    span = AWAKE_SPAN[1] - AWAKE_SPAN[0]
+    supply = np.trapezoid(*reversed(window(time, raw.vector(waves, "i(vdd)"), *AWAKE_SPAN))) / span
+    reference = np.trapezoid(*reversed(window(time, raw.vector(waves, "i(viref)"), *AWAKE_SPAN))) / span
+    active_ua = (reference - supply) * 1e6
+
+    return {
+        "T0_NS": t0_ns,
+        "TAU_REGEN_NS": tau_regen_ns,
+        "V_SAT_V": saturation,
+        "T_CTRL_NS": float(np.mean([read["control"] for read in reads])) * 1e9,
+        "T_OUT_RISE_NS": out_rise * 1e9,
+        "T_OUT_FALL_NS": out_fall * 1e9,
+        "TAU_BIAS_NS": (ninety - released) * 1e9 / math.log(10),
+        "T_RELEASE_NS": (reset_up - released) * 1e9,
+        "I_ACTIVE_UA": active_ua,
+    }
+
+
+# Transistor path at the judged split
+
+def transistor_path(header, netlist, directory, vdd):
+    """Delay of each polarity from the delay bench itself, with the signoff netlist."""
+    deck = (ROOT / "benches/delay.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    split_line = [text for text in deck if re.match(r"^\s*\.param\s+split\s*=", text, re.IGNORECASE)]
+    if split_line != [f".param split={JUDGED_SPLIT_V:g}"]:
+        raise Error(f"benches/delay.sp must set .param split={JUDGED_SPLIT_V:g}, found {split_line}")
+    lines = ["model_path: the delay bench at the judged split",
+             f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', *deck[1:]]
+    run_ngspice("model_path", lines, directory)
+    waves = raw.read(directory / "delay.raw")
+    names = {"sae": "v(sae)", "bl": "v(bl)", "blb": "v(blb)", "dout": "v(dout)",
+             "lat_p": "v(xdut.xana.latp)", "lat_n": "v(xdut.xana.latn)"}
+    bench = Bench(waves, names, vdd)
+    delays = {}
+    for row in read_schedule(ROOT / "benches/delay.schedule.csv"):
+        read = bench.judge(row)
+        if row.kind != "read":
+            continue
+        if not read.correct:
+            report(f"transistor read of {row.expected} at {row.sae_ns:g} ns is wrong: {read.problem}")
+            delays[row.expected] = FAILING_NS
+            continue
+        try:
+            delays[row.expected] = (bench.dout_edge(read, read.sae + 3e-9) - read.sae) * 1e9
+        except MissingEdge:
+            delays[row.expected] = FAILING_NS
+    if sorted(delays) != [0, 1]:
+        raise Error("the delay schedule gave no read of each polarity")
+    return delays[1], delays[0]
+
+
+# Model run in Icarus
+
+def run_model(parameters, directory, vdd):
+    binary = directory / "model_check.vvp"
+    overrides = [f"-Pmodel_check_tb.{name}={value:.6g}" for name, value in parameters.items()]
+    overrides += [f"-Pmodel_check_tb.VDD_V={vdd:.6g}", f"-Pmodel_check_tb.SPLIT_V={JUDGED_SPLIT_V:g}"]
+    compile_command = ["iverilog", "-g2012", "-Wall", "-s", "model_check_tb", *overrides, "-o", str(binary),
+                       *[str(ROOT / source) for source in MODEL_SOURCES]]
+    report("compiling the model in Icarus")
+    try:
+        result = subprocess.run(compile_command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise Error(f"iverilog failed: {(result.stdout + result.stderr).strip()}")
+        result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=directory)
+    except FileNotFoundError as missing:
+        raise Error(f"{missing.filename} is not on PATH") from None
+    output = result.stdout + result.stderr
+    (directory / "model_check_tb.log").write_text(output)
+    if result.returncode != 0:
+        raise Error(f"vvp exited with status {result.returncode}; see model_check_tb.log")
+    for text in output.splitlines():
+        if text.startswith("FAIL"):
+            report(f"model: {text}")
+    try:
+        rise, fall, failures = (printed(output, name) for name in ("model_rise_ns", "model_fall_ns", "failures"))
+    except FitError as error:
+        raise Error(f"the model run printed no delay ({error})") from None
+    return rise, fall, int(failures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ragsensewake.model_check",
+                                     description="Fit the model from block simulations and compare it with the transistors.")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="default $SIGNOFF_DIR")
+    options = parser.parse_args(argv)
+    for name in ("header", "netlist", "dir"):
+        if not getattr(options, name):
+            raise Error(f"no {name}: pass --{name} or set SIGNOFF_{name.upper()}")
+    for name in ("header", "netlist"):
+        if not Path(getattr(options, name)).is_file():
+            raise Error(f"{name} file {getattr(options, name)} does not exist")
+    directory = Path(options.dir).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    vdd = header_vdd(options.header)
+    if vdd is None:
+        raise Error(f"the header {options.header} has no '.param vdd='")
+
+    # Fit the blocks
+    gain, tau_pre_ns = fit_preamp(options.header, options.netlist, directory)
+    parameters = {"GAIN": gain, "TAU_PRE_NS": tau_pre_ns}
+    parameters.update(fit_core(options.header, options.netlist, directory, vdd, gain))
+    for name, value in parameters.items():
+        print(f"{name.lower()} = {value:.5g}")
+
+    # Compare at the judged split
+    model_rise, model_fall, failures = run_model(parameters, directory, vdd)
+    transistor_rise, transistor_fall = transistor_path(options.header, options.netlist, directory, vdd)
+    errors = [abs(model - transistor) / transistor * 100
+              for model, transistor in ((model_rise, transistor_rise), (model_fall, transistor_fall))]
+    print(f"model_rise_ns = {model_rise:.4f}")
+    print(f"model_fall_ns = {model_fall:.4f}")
+    print(f"transistor_rise_ns = {transistor_rise:.4f}")
+    print(f"transistor_fall_ns = {transistor_fall:.4f}")
+    print(f"model_failures = {failures}")
+    print(f"model_delay_ns = {max(model_rise, model_fall):.4f}")
+    print(f"transistor_delay_ns = {max(transistor_rise, transistor_fall):.4f}")
+    print(f"delay_error_pct = {max(errors):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(command(main, "model_check"))

@@ -1,0 +1,131 @@
+// Sense path real-number model
+
+`timescale 1ns / 1ps
+
+// The defaults are the fit of model_check at tt, 1.80 V and 27 C, on the extracted core,
+// and the power-down current of the standby bench at ff_hot. model_check passes the fit
+// of its own corner in their place.
+module sa_model #(
+  // preamplifier
+  parameter real GAIN          = 3.28,   // V/V, differential, at the read common mode
+  parameter real TAU_PRE_NS    = 0.56,   // output pole with the StrongARM's inputs as load
+
+  // StrongARM
+  parameter real T0_NS         = 0.368,  // decision time with the input pair fully steered
+  parameter real TAU_REGEN_NS  = 0.129,  // regeneration time constant
+  parameter real V_SAT_V       = 0.119,  // input imbalance at which the latch pair steers fully
+
+  // control path and output latch
+  parameter real T_CTRL_NS     = 0.093,  // SAE pin to latch clock
+  parameter real T_OUT_RISE_NS = 0.171,  // set input falling to DOUT rising
+  parameter real T_OUT_FALL_NS = 0.249,  // reset input falling to DOUT falling, one more stage
+
+  // power-down
+  parameter real T_RELEASE_NS  = 0.50,   // PD fall to the sequencer's reset release
+  parameter real TAU_BIAS_NS   = 0.64,   // bias settling after PD falls
+  parameter real I_ACTIVE_UA   = 65.2,   // VDD and IREF while awake, between reads
+  parameter real I_PD_NA       = 1.19,   // power-down current at ff_hot
+
+  parameter int  WAKE_CYCLES   = 1
+) (
+  input  logic clk,
+  input  logic pd,
+  input  logic pch,
+  input  logic sae,
+  input  real  bl,
+  input  real  blb,
+  output logic dout,
+  output logic ready,
+  output logic precharge,
+  output real  idd_a
+);
+
+  // Metastability floor of the latch input, so that ln() stays finite
+  localparam real V_FLOOR = 1.0e-6;
+
+  logic seq_rst_n, seq_ready, seq_hold;
+  logic rail_ready, rail_hold;
+  logic latch_clock;
+  real  released_at = 0.0;
+  real  input_diff = 0.0;
+  real  filtered_from = 0.0;
+  real  filtered_since = 0.0;
+  int unsigned cycle = 0;
+
+  // Sequencer as its RTL, on the switched rail
+  wake_seq #(.WAKE_CYCLES(WAKE_CYCLES)) sequencer (
+    .clk(clk), .rst_n(seq_rst_n), .ready(seq_ready), .pch_hold(seq_hold)
+  );
+
+  // Release the reset once the rail is up; take it at once in power-down
+  assign #(T_RELEASE_NS, 0) seq_rst_n = ~pd;
+
+  // Leave the sequencer's outputs undefined while its rail is off
+  assign rail_ready = pd ? 1'bx : seq_ready;
+  assign rail_hold  = pd ? 1'bx : seq_hold;
+
+  // Isolate them with PD
+  assign ready     = rail_ready & ~pd;
+  assign precharge = (pch | rail_hold) & ~pd;
+  assign #(T_CTRL_NS) latch_clock = sae & ready & ~pd;
+
+  // Supply current
+  assign idd_a = pd ? I_PD_NA * 1.0e-9 : I_ACTIVE_UA * 1.0e-6;
+
+  // Bias: vbn settles exponentially after PD falls
+  always @(negedge pd) released_at = $realtime;
+
+  function automatic real bias_fraction(input real now);
+    if (pd !== 1'b0) return 0.0;
+    return 1.0 - $exp(-(now - released_at) / TAU_BIAS_NS);
+  endfunction
+
+  // Preamplifier: one pole on the bitline difference, gain scaled by the bias
+  function automatic real filtered(input real now);
+    return input_diff + (filtered_from - input_diff) * $exp(-(now - filtered_since) / TAU_PRE_NS);
+  endfunction
+
+  always @(bl or blb) begin
+    filtered_from  = filtered($realtime);
+    filtered_since = $realtime;
+    input_diff     = bl - blb;
+  end
+
+  function automatic real preamp_out(input real now);
+    return GAIN * bias_fraction(now) * filtered(now);
+  endfunction
+
+  // StrongARM: regenerate from the steered imbalance up to full steering,
+  // t = t0 + tau_r ln(v_sat / (v_sat tanh(|v| / v_sat)))
+  function automatic real decision_ns(input real imbalance);
+    real magnitude;
+    magnitude = (imbalance < 0.0) ? -imbalance : imbalance;
+    magnitude = V_SAT_V * $tanh(magnitude / V_SAT_V);
+    if (magnitude < V_FLOOR) magnitude = V_FLOOR;
+    return T0_NS + TAU_REGEN_NS * $ln(V_SAT_V / magnitude);
+  endfunction
+
+  // Decide on each latch clock; a reset before the decision cancels it
+  always @(posedge latch_clock) begin
+    cycle++;
+    fork
+      decide(cycle, preamp_out($realtime));
+    join_none
+  end
+
+  always @(negedge latch_clock) cycle++;
+
+  task automatic decide(input int unsigned id, input real imbalance);
+    logic bit_value;
+    bit_value = imbalance > 0.0;
+    #(decision_ns(imbalance));
+    if (id != cycle || pd !== 1'b0) return;
+    #(bit_value ? T_OUT_RISE_NS : T_OUT_FALL_NS);
+    if (pd === 1'b0) dout = bit_value;
+  endtask
+
+  // Output latch forced low in power-down
+  initial dout = 1'b0;
+  always @(posedge pd) dout = 1'b0;
+
+endmodule
