@@ -65,8 +65,12 @@ layout: $(GDS)
 	$(PYTHON) layout/plot.py --gds $(GDS) --out doc/sa_core_layout.png
 	signoff run signoff/sa_core.toml
 
-model-check datasheet:
-	@echo "make $@: not built yet; see signoff/pending"; exit 2
+model-check: build
+	@test -n "$(corner_$(CORNER))" || { echo "make model-check: unknown CORNER '$(CORNER)' (tt, ss, ff, sf or fs)"; exit 2; }
+	signoff sim signoff/ragsensewake.toml model_check --corner $(corner_$(CORNER)) --at temp=-40,85 --out build/model_check
+
+datasheet: build
+	$(PYTHON) -m ragsensewake.datasheet build --run $(or $(RUN_DIR),build/signoff) --sweeps build/datasheet --doc doc --readme README.md $(if $(RUN),--run-name "$(RUN)")
 
 clean:
 	rm -rf build
