@@ -19,55 +19,27 @@ The preamplifier and latch form sa_core, the drawn block (`layout/sa_core.py`). 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ragsensewake.toml` and `signoff run signoff/sa_core.toml` of one `.ci/run` on a clean clone on 2026-12-25, which took 788 s on 8 cores. Every bench that instantiates sa_core (preamplifier and StrongARM) simulates it from its extracted layout (Magic, capacitance only); the other blocks (bias, precharge, output latch, control) are simulated from their schematics with estimated wire loads, as the plan draws only the core, and the sequencer as kit cells or as co-simulated RTL, as the table of benches says. A figure marked "extracted" comes from such a bench. signoff labels these rows "met on the schematic", since the blocks around the core have no layout. No figure comes from the model, which does not exist yet. The macro's run ended SIGNOFF OPEN, with every failing item on the pending list; sa_core's ended SIGNOFF PASS.
+The table below is the datasheet's table of every row (`doc/datasheet.md`), written into this file by `make datasheet` from the same sign-off run. That run is named in the datasheet and in the paragraph below.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| read_typical: wrong bits, pattern and complement after wake-up | 0 | 0 | tt | met (extracted) |
-| read: wrong bits at every corner | 0 | 0 | all six corners | met (extracted) |
-| sense_delay: SAE to DOUT 50%, 60 mV split, -40 C and 85 C | 2.0 ns | 1.079 ns | ss_cold at 85 C | met (extracted) |
-| offset_sigma: input-referred, no trim, 30 samples | 6.0 mV | 3.89 mV (mean -0.56 mV) | tt | met (extracted) |
-| offset_sigma_stretch | 4.0 mV | 3.89 mV | tt | met (stretch, extracted) |
-| mismatch_read: wrong decisions, 30 samples a corner | 0 | 0 of 150 | the five corners of the specification | met (extracted) |
-| wake_up: PD release to the first correct read | 20 ns | 16.67 ns | ss_cold | met (extracted) |
-| wake_up_stretch | 10 ns | 16.67 ns | ss_cold | unmet (stretch) |
-| power_down_current: VDD and IREF, the larger of CLK running and CLK held low | 20 nA | 1.19 nA (0.73 nA CLK running, 1.19 nA CLK held) | ff_hot | met (extracted) |
-| energy_per_read: 100 MHz, VDD and IREF | 2.8 pJ | 1.83 pJ | tt | met (extracted) |
-| kickback: bitline differential while the latch fires | 15 mV | 2.60 mV | ff_hot_high_rc at 85 C | met (extracted) |
-| model_delay: model against the extracted transistors, -40 C and 85 C | 15% | none | | unmet: no model yet |
-| logic_bench: sequencer testbench and reset test | 0 | 0 failures | RTL, Icarus | met |
-| logic_setup_slack, logic_hold_slack, logic_route | | none | | unmet: no flow run yet |
+RUN_PARAGRAPH
 
-Kickback at each corner, worst of -40 C and 85 C (extracted): tt 1.08 mV, ss_cold 0.98 mV, ff_hot 1.12 mV, sf_cold 1.07 mV, fs_hot 1.02 mV, ff_hot_high_rc 2.60 mV. Before the core's output hold capacitors, the schematic read 9.65 mV at ff_hot and 14.4 mV at ff_hot_high_rc (doc/notes/kickback-high-r-crossing.md).
+<!-- results table: written by make datasheet from the same run as doc/datasheet.md -->
+<!-- end of results table -->
 
-The project's own rows, in the same runs:
+Every bench that instantiates sa_core (preamplifier and StrongARM) simulates it from its extracted layout (Magic, capacitance only), and the other blocks (bias, precharge, output latch, control) from their schematics with estimated wire loads, since the plan draws only the core. Such a figure is marked extracted. signoff labels these rows "met on the schematic", since the blocks around the core have no layout. The rows model_delay and model_sense_delay are judged on the real-number model (source model), logic_bench on the RTL in Icarus and the logic_flow rows on the routed sequencer (source flow).
 
-| Row | Bound | Figure | Where |
-|---|---|---|---|
-| offset_systematic: offset bench with no mismatch sample (extracted) | ±1.5 mV | -0.90 mV (from -0.90 to 0.12 mV) | ff_hot |
-| core_decision: latch clock to the falling StrongARM output at 60 mV, sa_core alone (extracted), -40 C and 85 C | 0.7 ns | 0.414 ns | ss_cold at 85 C |
-| core_decision_errors: wrong decisions of sa_core alone | 0 | 0 | all six corners |
-| wake_up_kit_cells: wake-up with the sequencer as kit cells on VDDS, from the settled power-down state | 20 ns | 16.67 ns | ss_cold |
-| standby_reads: reads after that wake-up | 0 | 0 | all six corners |
-| standby_wakes: READY 2 ns after the first edge after release | 0.9 VDD | 1.0 VDD | all six corners |
-| standby_ready_low: READY pin while PD is high | 50 mV | 0.02 mV | all six corners |
-| standby_iref_pin: opened IREF pin above VDD | -0.01 mV | 0 mV | all six corners |
-| energy_reads: wrong bits in the energy bench | 0 | 0 | tt |
-
-sa_core's own sign-off: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched by Netgen, 14.37 x 69.50 um (998.6 um²), 105 fF of extracted wiring, and the planted layout fault caught by LVS.
-
-The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and one of the project's own, ff_hot_high_rc (ff, 1.98 V, 85 C, high R and C), the crossing where kickback was worst, so that every row runs there too. The other crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md`. Design records made outside CI are in `doc/`: the crossings runs, the StrongARM's own offset at its working common mode (`doc/latch_offset.md`), the power-down current by block (`doc/standby.md`), the design review with the runs that cover each finding (`doc/design_review.rst`) and one note for each design failure met (`doc/notes/`).
+The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and one of the project's own, ff_hot_high_rc (ff, 1.98 V, 85 C, high R and C), the crossing where kickback was worst, so that every row runs there too. The other crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md`. Design records made outside CI are in `doc/`: the datasheet, the crossings runs, the StrongARM's own offset at its working common mode (`doc/latch_offset.md`), the power-down current by block (`doc/standby.md`), the design review with the runs that cover each finding (`doc/design_review.rst`) and one note for each design failure met (`doc/notes/`).
 
 ## Getting started
 
-On a fresh machine with the EDA tools of this workplace on PATH (ngspice 45, Icarus, Yosys, and `signoff`), these two commands do all the set-up and then run the main job or the tests:
+On a fresh machine with the EDA tools of this workplace on PATH (ngspice 45, Icarus, Yosys, OpenROAD with the flow scripts in `$FLOW_HOME`, KLayout, Magic, Netgen, and `signoff`) and the SKY130 PDK in `$PDK_ROOT`, these two commands do all the set-up and then run the main job or the tests:
 
 ```
 bash .ci/setup && make sim
 bash .ci/setup && make test
 ```
 
-`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also draws the core's GDS into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, and sa_core's layout alone), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (788 s for the run behind the results table).
+`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also takes the sequencer through the OpenROAD flow into `build/flow/` and draws the core's GDS into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, and sa_core's layout alone), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (CI_SECONDS s for the run behind the results table).
 
 The project needs `signoff`, the sign-off command of this workplace, which is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
 
@@ -80,7 +52,8 @@ The project needs `signoff`, the sign-off command of this workplace, which is no
 | `make standby-breakdown` | power-down current of each block at ff_hot |
 | `make layout` | draws build/gds/sa_core.gds, writes doc/sa_core_layout.png from it, and runs `signoff run signoff/sa_core.toml` |
 | `make crossings` | the benches at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`, JOBS parallel runs, default 6); recorded in doc/crossings.md |
-| `make model-check`, `make datasheet` | not built yet; each stops with a message |
+| `make model-check` | model_check at the locked corner of the process CORNER, at -40 C and 85 C: the model's fit and its sense delay against the transistors', for example `make model-check CORNER=ff` |
+| `make datasheet` | doc/datasheet.md, its plots and the results table above, from the last `signoff run` (build/signoff, or RUN_DIR) and its own sweeps (`benches/datasheet.toml`, about 4 minutes on 2 cores); RUN names the run in the text |
 
 ## Ports
 
@@ -102,7 +75,7 @@ A read cycle runs from a rising CLK edge: PCH from 0 to 2 ns, the word line (or 
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. All but core_decision are written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent; edit the plan there and run `python3 benches/make_decks.py`. core_decision, which drives sa_core alone, is written by hand. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. In the macro's benches the bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
+The benches are plain ngspice decks in `benches/`. The macro's benches (wake_read, delay, offset, standby, standby_breakdown, energy) are written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent. Edit the plan there and run `python3 benches/make_decks.py`. core_decision, the model's block decks (`model_preamp.cir`, `model_core.cir`) and the datasheet's decks (`input_cap.sp`, `preamp_noise.sp`, `wake_trace.sp`) are written by hand. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. In the macro's benches the bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
 
 | Bench | What it does | Prints |
 |---|---|---|
@@ -111,12 +84,14 @@ The benches are plain ngspice decks in `benches/`. All but core_decision are wri
 | offset | Python bisection on the split, one ngspice process a sample (`ragsensewake/offset.py` with `benches/offset.cir`) | offset_mv |
 | standby | PD held from a settled operating point with CLK running, VDD and IREF currents over whole cycles, then a wake-up and two reads | idd_na, i_vdd_na, i_iref_na, iref_pin_max, ready_pd_mv, ready_frac, wake_ns, errors |
 | energy | Wakes, writes four cells, then twelve reads at 100 MHz; energy over the last ten | energy_pj, errors |
-| logic_bench | Self-checking Icarus testbench of the sequencer, with a reset test that fails on any unknown output | failures |
+| model_check | Fits the model at the corner from block simulations, runs it in Icarus at 60 mV and runs the delay bench itself (`ragsensewake/model_check.py`, see Model below) | the fitted parameters, model_delay_ns, transistor_delay_ns, delay_error_pct |
+| logic_bench | Self-checking Icarus testbenches of the sequencer (`rtl/wake_seq_tb.sv`) and of the model around it (`rtl/sa_model_tb.sv`), each with a reset test that fails on any unknown output | failures |
+| logic_flow | The sequencer's OpenROAD flow and its timing at the slow and fast corners (`flow/run.sh`, see Sequencer below) | setup_slack_ns, hold_slack_ns, route_violations |
 | core_decision | sa_core alone (configuration signoff/sa_core.toml), fed from the real sa_bias and sa_ctrl's latch-clock edge, with a 60 mV input of each polarity | decision_ns, errors |
 
 A read counts as correct only when a StrongARM output falls below VDD/2 within 2 ns of SAE and DOUT then settles on the expected side (`ragsensewake/reads.py`). Patterns alternate in read order, so every measured read flips DOUT. A missing edge is printed as a failing value (1000 ns), never left out.
 
-The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and reads, split drivers, bench reference, at every corner) and of the sequencer's builds (`tests/cases/seq_*.sp`) are plain decks that are run by hand and are not part of CI.
+The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and reads, split drivers, bench reference, at every corner) and of the sequencer's builds (`tests/cases/seq_*.sp`) are plain decks that are run by hand and are not part of CI. One of them is a listed miss, named in `signoff/pending`: with the flow's netlist, `seq_kitcells_ss_cold.sp` sees ready fall 1.05 ns after its reset is asserted, outside the case's 1 ns window, because the flow put delay-cell port buffers on rst_n and ready.
 
 ## Layout
 
@@ -128,7 +103,7 @@ The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and read
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt draws the sequencer's rail header as a standard-VT pfet_01v8 and must fail power_down_current; sync_reset gives the sequencer a synchronous reset and must fail logic_bench; pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS.
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt draws the sequencer's rail header as a standard-VT pfet_01v8 and must fail power_down_current; sync_reset gives the sequencer a synchronous reset and must fail logic_bench; latch_clock_driver_long draws the pull-up of sa_ctrl's latch clock driver 1.5 um long in place of 0.15 um and must fail model_sense_delay; the model is fitted from that block, so model_delay follows the fault and can't catch it. pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS.
 
 ## Sequencer
 
@@ -185,10 +160,30 @@ The macro's benches with this netlist, each a `signoff sim` of one bench at one 
 | delay | tt | delay_ns 0.629 to 0.701 at 27 C and at most 0.734 at -40 C and 85 C, kickback at most 0.785 mV, errors 0 (also in 30 mismatch samples) |
 | energy | tt | energy_pj 1.831, errors 0 |
 
+## Model
+
+`rtl/sa_model.sv` is a real-number SystemVerilog model of the sense path and its power-down state, with the same pins as the macro (BL and BLB as reals in volts, and the supply current as a real output, idd_a). The sequencer sits inside it as its RTL, and its outputs are unknown while PD is high, as on the switched rail, so the model's isolation gates matter as they do on transistors. A read at a split v takes
+
+t = t_ctrl + t0 + tau_r ln(v_sat / (v_sat tanh(A |v| / v_sat))) + t_out,
+
+where the preamplifier's gain A is scaled by the bias, which settles with tau_bias after PD falls, and the preamplifier's output follows the split with the pole tau_pre. Every parameter is a named value with its unit, and its default is the fit at tt, 1.80 V and 27 C.
+
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| GAIN | preamplifier gain, differential | DC sweep of sa_preamp with the StrongARM's inputs as load, 0 to 30 mV (`benches/model_preamp.cir`) |
+| TAU_PRE_NS | preamplifier output pole | AC analysis of the same circuit |
+| T0_NS, TAU_REGEN_NS, V_SAT_V | StrongARM decision with its input pair fully steered, regeneration time constant, input imbalance at which the pair steers fully | the extracted core's decision time at splits of 10, 15, 20 and 30 mV of each polarity, between its own bias, control and output latch (`benches/model_core.cir`) |
+| T_CTRL_NS | SAE pin to the latch clock | sa_ctrl in the same deck |
+| T_OUT_RISE_NS, T_OUT_FALL_NS | output latch, set or reset input to DOUT | sa_srlatch alone in the same deck, from bench edges |
+| TAU_BIAS_NS, T_RELEASE_NS | bias settling and sequencer reset release after PD falls | VBN and SEQ_RST_N in the same deck |
+| I_ACTIVE_UA, I_PD_NA | supply current awake and in power-down | VDD and IREF in the same deck; the standby bench at ff_hot |
+
+The decision time is taken as the output latch sees it: clock to DOUT, less the output latch's own delay, because at small splits both StrongARM outputs fall together before they part (`doc/notes/model-latch-steering.md`). The bench model_check (`python3 -m ragsensewake.model_check`) runs those decks through signoff's header and netlist at the corner in hand, with sa_core from its layout, fits the parameters away from 60 mV, runs `rtl/model_check_tb.sv` in Icarus with them at a 60 mV split, and runs the delay bench itself at 60 mV. It prints the fit, each polarity's delay, model_delay_ns and transistor_delay_ns (the slower polarity of each) and delay_error_pct (the worse polarity). A fit that fails, a decision missing from a deck, or a model run that prints no delay stops it with an error. model_delay holds delay_error_pct to 15% and model_sense_delay the model's own delay to 2 ns, both at every corner and at -40 C and 85 C.
+
 ## Python
 
-The package `ragsensewake/` holds the measurement code (crossings with their edge direction, reads, offset bisection, averages over whole cycles), the table sweeps and the sizing script. Raw files are read with spicelib's RawRead, and the package checks the header's variable and point counts itself, because RawRead accepts an empty or truncated file. A garbled or truncated raw file, a missing edge, an unknown corner or an ngspice error gives a one-line reason and a non-zero exit.
+The package `ragsensewake/` holds the measurement code (crossings with their edge direction, reads, offset bisection, averages over whole cycles), the model's fit (`model_check.py`), the datasheet generator (`datasheet.py`), the sequencer netlister (`seqnet.py`), the table sweeps and the sizing script. Raw files are read with spicelib's RawRead, and the package checks the header's variable and point counts itself, because RawRead accepts an empty or truncated file. A garbled or truncated raw file, a missing edge, an unknown corner or an ngspice error gives a one-line reason and a non-zero exit.
 
-## Not built yet
+## Open items
 
-The real-number model and its comparison with the extracted core (model_delay), the sequencer's OpenROAD flow (logic_setup_slack, logic_hold_slack, logic_route), the datasheet, and the planted circuit fault that must move a figure of the model are not built. `signoff/pending` lists each with its reason, and `make test` prints it.
+`signoff/pending` holds what is not met: the stretch row wake_up_stretch, printed only, and the hand-run case above. `make test` prints it.

@@ -12,6 +12,8 @@ In power-down every block of the macro is left with leakage alone. The table spl
 | IREF pin | 0.066 | 0.066 | Current from the bench reference into the opened pin |
 | Total | 0.698 | 0.732 | |
 
+With the sequencer's final netlist from the OpenROAD flow on VDDS, which adds three clkdlybuf4s15_1 port buffers, sa_ctrl with the sequencer draws 0.238 nA and the macro 0.813 nA in the same deck, with the other blocks unchanged (the datasheet's standby_breakdown run of 2026-12-25, extracted core).
+
 The standby bench itself gave 0.697 nA at ff_hot in the same conditions (`signoff run` before the core was drawn, schematic), against the specification's 20 nA. In the CI run behind the README's results (extracted core), it gives 0.73 nA at ff_hot with CLK running and 1.19 nA over the stretch with CLK held low, and power_down_current takes the larger. The array cells have their own supply and are not counted.
 
 The model gives far less leakage than the figures of the kit's Liberty files that the plan budgeted with (about 2.4 nA/um for an off pfet_01v8_hvt). On this machine the models give about 0.09 nA/um for that device at ff_hot, and 57 nA/um for an off pfet_01v8. No pfet_01v8 is off in power-down.
