@@ -5,7 +5,8 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
 with the first cut, whose benches were run at four crossings of the specification's ranges. The table
 keeps each finding with its failing case, its severity, what the design does about it, and the test or
 run that covers it. Cases S1 to S4 come from the second reading, and L1 to L9 from the review of the
-first cut. Where a run is named, its figures are in the README's table of results or in doc/crossings.md.
+first cut. Where a run is named, its figures are in the README's table of results, in doc/datasheet.md or in
+doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +75,8 @@ first cut. Where a run is named, its figures are in the README's table of result
      - serious
      - The offset bench keeps one ngspice process a sample; delay sets its split with bench drivers in one
        transient of five cycles.
-     - ``.ci/run`` prints its elapsed time. The run behind the README's results took 788 s on 8 cores.
+     - ``.ci/run`` prints its elapsed time. The run behind the README's results took 1181 s on 8 cores,
+       with the flow and the model added.
    * - R9
      - The sequencer's clock costs about 0.1 pJ a cycle.
      - minor
@@ -106,7 +108,7 @@ first cut. Where a run is named, its figures are in the README's table of result
        with its layout key, so every bench that instantiates the core simulates its extracted netlist.
      - sense_delay, kickback, power_down_current and energy_per_read in the ``signoff run`` of the macro's
        configuration, on the extracted core at every corner; core_decision in ``signoff run
-       signoff/sa_core.toml``. model_delay is not built yet: the model comes with the sequencer's flow.
+       signoff/sa_core.toml``. model_delay compares the model with the delay bench on the extracted core.
    * - S2
      - The co-simulated sequencer has no supply, so a reset released before VDDS is up would pass wake_up
        while the kit cells miss E1.
@@ -140,21 +142,32 @@ first cut. Where a run is named, its figures are in the README's table of result
    * - L2
      - One output delay term can't fit both read polarities, and model_delay had no temperature ends.
      - serious
-     - Not built yet: the model comes with the sequencer's flow. The locked limits now run model_delay at
-       -40 and 85 C.
-     - model_delay, listed in signoff/pending.
+     - The model has a rising and a falling output term (T_OUT_RISE_NS, T_OUT_FALL_NS), each measured on
+       the output latch alone from bench edges. model_check runs the model and the delay bench at 60 mV
+       for both polarities and prints the worse error. model_delay runs at -40 and 85 C at every corner.
+     - model_delay in the ``signoff run`` of the macro's configuration (the clean-clone CI run of 6b09011: at most 3.63%, at sf_cold, -40 C).
    * - L3
      - A model fitted at 60 mV makes model_delay a fit residual that no planted fault can move.
      - serious
-     - Not built yet: the model, its fit and the planted circuit fault that must move it come with the
-       sequencer's flow.
-     - model_delay and the planted circuit fault of the model, both listed in signoff/pending.
+     - model_check fits the gain from a DC sweep of the preamplifier (0 to 30 mV), t0, tau_r and v_sat from
+       the extracted core's decision time at 10 to 30 mV, and the control and output terms from their own
+       blocks, then compares at 60 mV. The planted fault latch_clock_driver_long draws sa_ctrl's latch
+       clock pull-up 1.5 um long. The fit follows it, so model_delay stays within 1.7% wherever the
+       transistor read still completes (1.17% at ss_cold, 85 C), while the model's own sense delay reads
+       2.58 ns there and 2.93 ns at ss_cold, -40 C, where the transistor read itself fails. The project's
+       row model_sense_delay (2 ns) catches it.
+     - model_delay and model_sense_delay; the fault latch_clock_driver_long, which must fail
+       model_sense_delay (the clean-clone CI run of 6b09011: model_sense_delay 1.10 ns at most, and the fault caught at 2.93 ns).
    * - L4
      - With WAKE_CYCLES of 1 the flow finds no setup or hold path, and a false-pathed reset reads infinite
        slack.
      - serious
-     - Not built yet: the sequencer's OpenROAD flow and its SDC come next.
-     - logic_setup_slack and logic_hold_slack, listed in signoff/pending.
+     - The SDC times rst_n's recovery and removal from the standby bench's release time (release_ns, 1.284
+       ns at ss_cold and 0.755 ns at ff_hot, widened by PD's 0 to 1 ns launch window) and budgets pch_hold
+       within 1.5 ns and ready within 5 ns at sa_ctrl's inputs. logic_flow times each corner alone with
+       recovery and removal switched on, and fails when the reset pin or an output is not timed both ways,
+       so an infinite slack can't pass.
+     - logic_setup_slack, logic_hold_slack and logic_route (the clean-clone CI run of 6b09011: setup 0.252 ns, hold 0.225 ns, no violation).
    * - L5
      - offset_sigma is a sigma about the mean, so an offset that the layout adds to every sample is judged
        by no row.
@@ -185,9 +198,11 @@ first cut. Where a run is named, its figures are in the README's table of result
      - The preamplifier pair adds about 25 fF of gate to each bitline beside the array's 20 fF, so a real
        read develops its split about twice as slowly as on the bare column.
      - note
-     - Not built yet: the datasheet, which comes with the model and the flow, is to state the input
-       capacitance that the macro adds to BL and BLB.
-     - the datasheet, listed in signoff/pending.
+     - The datasheet states the capacitance that the macro adds to BL and BLB, measured by the input_cap
+       bench as the charge drawn on a 50 mV step: 34.5 fF (BL) and 33.9 fF (BLB) in the read state, 20.3 and
+       20.4 fF in power-down (tt, extracted core). It is more than the estimate because the precharge devices, the
+       wiring and the Miller charge of the pair's drains add to the gate.
+     - ``make datasheet`` (doc/datasheet.md, section Input capacitance).
    * - L9
      - ff transistors with high R and C at 1.98 V: kickback 14.4 mV at 85 C and 11.9 mV at -40 C on the
        schematic, 0.6 mV from the limit before the layout adds any coupling.

@@ -1212,10 +1212,19 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add("")
 
     # Not run
+    # Open items
+    open_items = [f"- {key}: {reason}." for key, reason in pending.items() if ":" not in key]
+    if open_items:
+        add("## Open items")
+        add("")
+        add(f"These are the project's own items in `{PENDING}`, as it stood when this file was written.")
+        add("")
+        out.extend(open_items)
+        add("")
+
     add("## What was not run")
     add("")
     lines = [f"- {row.name} ({row.config}): {row.reason}." for row in found if row.value is None]
-    lines += [f"- {key}: {reason}." for key, reason in pending.items() if ":" not in key]
     lines += [
         "- Periodic noise: ngspice has none, so the noise above is a .noise estimate of the preamplifier alone.",
         "- The benches at the other crossings of the specification's ranges (for example ff at 1.62 V and 85 C) "
