@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import Error, command, raw
-from .measure import MeasureError, crossing, crossings, value_at, window
+from .measure import MeasureError, crossing, crossings, value_at, window, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/datasheet.toml"
@@ -106,20 +106,6 @@ def statistics(values):
     if not np.all(np.isfinite(values)):
         raise MeasureError("values hold NaN or infinite entries")
     return float(np.mean(values)), float(np.std(values, ddof=1))
-
-
-def worst(values, sense):
-    """Key and value of the largest ('max') or smallest ('min') entry of {key: value}."""
-    if sense not in ("max", "min"):
-        raise MeasureError(f"sense must be 'max' or 'min', not {sense!r}")
-    if not values:
-        raise MeasureError("no values to pick the worst from")
-    for key, value in values.items():
-        if value is None or not math.isfinite(value):
-            raise MeasureError(f"{key} has no finite value ({value!r})")
-    pick = max if sense == "max" else min
-    key = pick(values, key=lambda name: values[name])
-    return key, values[key]
 
 
 # Per-sample offsets
@@ -614,7 +600,7 @@ def corner_delays(values, row="sense_delay"):
     for key, found in grouped.items():
         if len(found) != 2:
             raise DatasheetError(f"{row} at {key[0]} {key[1]:g} C has {len(found)} values, expected one a polarity")
-        slow, value = worst(dict(enumerate(found)), "max")
+        slow, value = worst(dict(enumerate(found)), "max", corners=None)
         delays[key] = (value, found[1 - slow])
     return delays
 

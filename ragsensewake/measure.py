@@ -96,15 +96,16 @@ def cycle_average(t, i, period, start, stop):
     return float(np.trapezoid(values, times) / (end - start))
 
 
-def worst(values, sense):
-    """Return (corner, value) of the largest ('max') or smallest ('min') value in {corner: value}."""
+def worst(values, sense, corners=CORNERS):
+    """Return (key, value) of the largest ('max') or smallest ('min') value in {corner: value}.
+    Every key must be one of corners, unless corners is None."""
     if sense not in ("max", "min"):
         raise MeasureError(f"sense must be 'max' or 'min', not {sense!r}")
     if not values:
         raise MeasureError("no corner values given")
     for corner, value in values.items():
-        if corner not in CORNERS:
-            raise UnknownCorner(f"unknown corner {corner!r} (corners are {', '.join(CORNERS)})")
+        if corners is not None and corner not in corners:
+            raise UnknownCorner(f"unknown corner {corner!r} (corners are {', '.join(corners)})")
         if value is None or not math.isfinite(value):
             raise MeasureError(f"corner {corner} has no finite value ({value!r})")
     pick = max if sense == "max" else min

@@ -41,14 +41,14 @@ def test_statistics_bad_input_fails(values):
 @pytest.mark.parametrize("sense, expected", [("max", ("b", 2.0)), ("min", ("a", 1.0))])
 def test_worst_in_both_orders(sense, expected):
     print(f"worst by {sense} of unequal values, given in both orders")
-    assert worst({"a": 1.0, "b": 2.0}, sense) == expected
-    assert worst({"b": 2.0, "a": 1.0}, sense) == expected
+    assert worst({"a": 1.0, "b": 2.0}, sense, corners=None) == expected
+    assert worst({"b": 2.0, "a": 1.0}, sense, corners=None) == expected
 
 
 @pytest.mark.parametrize("values, sense", [({}, "max"), ({"a": float("nan")}, "max"), ({"a": 1.0}, "largest")])
 def test_worst_bad_input_fails(values, sense):
     with pytest.raises(MeasureError):
-        worst(values, sense)
+        worst(values, sense, corners=None)
 
 
 def test_corner_delays_take_the_slower_polarity():
