@@ -2,6 +2,9 @@
 
 import sys
 
+# The kit's spinit settings, which ngspice must read before the netlist, one command a line
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 
 class Error(Exception):
     """An input or a simulation that no figure can be taken from."""

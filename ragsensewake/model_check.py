@@ -10,13 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import Error, command, raw
+from . import SPICEINIT, Error, command, raw
 from .measure import MissingEdge, crossing, value_at, window
 from .offset import ERROR_LINE, NUMBER, header_vdd
 from .reads import Bench, read_schedule
 
 ROOT = Path(__file__).resolve().parents[1]
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 MODEL_SOURCES = ("rtl/wake_seq.sv", "rtl/sa_model.sv", "rtl/model_check_tb.sv")
 JUDGED_SPLIT_V = 0.060
 FIT_READS = 8
@@ -121,7 +120,7 @@ def core_reads(waves, vdd):
             fall = crossing(time, wave[falling], half, "fall", after=clock, before=sae + SAE_HIGH)
             settled = sae + SAE_HIGH
             if not (value_at(time, wave[holding], settled) > half > value_at(time, wave[falling], settled)):
-                raise FitError(f"read {index + 1}: the StrongARM outputs have not parted 3 ns after SAE")
+                raise FitError(f"read {index + 1}: the StrongARM outputs have not parted {SAE_HIGH * 1e9:g} ns after SAE")
             edge = "rise" if split > 0 else "fall"
             output = crossing(time, wave["dout"], half, edge, after=clock, before=sae + SAE_HIGH)
         except MissingEdge as missing:

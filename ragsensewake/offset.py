@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import Error, command
+from . import SPICEINIT, Error, command
 
 LOW_MV = -40.0
 HIGH_MV = 40.0
@@ -146,8 +146,8 @@ def run(header, netlist, body, directory, vdd=None, program="ngspice", bracket=H
     ngspice = Ngspice(directory, program)
     try:
         # Apply the kit's spinit settings, which take effect only before the deck is read
-        for setting in ("ngbehavior=hsa", "ng_nomodcheck", "num_threads=1"):
-            ngspice.send(f"set {setting}")
+        for setting in SPICEINIT.splitlines():
+            ngspice.send(setting)
         ngspice.send(f"source {deck.name}")
         steps = 0
 

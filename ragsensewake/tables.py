@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import Error, command, raw
+from . import SPICEINIT, Error, command, raw
 from .measure import MissingEdge, crossing
 
 DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
@@ -28,9 +28,6 @@ OUTPUT_LOAD = 4e-15
 STOP = 4e-9
 DEVICE_COLUMNS = ("l_um", "vgs_v", "id_a", "gm_s", "gds_s", "gm_id_per_v", "id_w_a_per_um", "cgg_f")
 LATCH_COLUMNS = ("split_mv", "delay_ns")
-
-# Copy the kit's spinit settings, which ngspice must read before the netlist
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class SweepError(Error):
