@@ -13,7 +13,7 @@ import numpy as np
 from . import SPICEINIT, Error, command, raw
 from .measure import MissingEdge, crossing, value_at, window
 from .offset import ERROR_LINE, NUMBER, header_vdd
-from .reads import Bench, read_schedule
+from .reads import FAILING_NS, SETTLE, Bench, read_schedule
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = ("rtl/wake_seq.sv", "rtl/sa_model.sv", "rtl/model_check_tb.sv")
@@ -26,7 +26,6 @@ AWAKE_SPAN = (22e-9, 25e-9)
 SAE_HIGH = 3.4e-9
 FIT_RESIDUAL = 0.10
 V_SAT_GRID = np.geomspace(0.02, 2.0, 241)
-FAILING_NS = 1000.0
 
 
 class FitError(Error):
@@ -231,15 +230,15 @@ def transistor_path(header, netlist, directory, vdd):
     bench = Bench(waves, names, vdd)
     delays = {}
     for row in read_schedule(ROOT / "benches/delay.schedule.csv"):
-        read = bench.judge(row)
         if row.kind != "read":
             continue
+        read = bench.judge(row)
         if not read.correct:
             report(f"transistor read of {row.expected} at {row.sae_ns:g} ns is wrong: {read.problem}")
             delays[row.expected] = FAILING_NS
             continue
         try:
-            delays[row.expected] = (bench.dout_edge(read, read.sae + 3e-9) - read.sae) * 1e9
+            delays[row.expected] = (bench.dout_edge(read, read.sae + SETTLE) - read.sae) * 1e9
         except MissingEdge:
             delays[row.expected] = FAILING_NS
     if sorted(delays) != [0, 1]:
