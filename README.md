@@ -214,4 +214,4 @@ The package `ragsensewake/` holds the measurement code (crossings with their edg
 
 ## Open items
 
-`signoff/pending` holds what is not met or not settled: the stretch row wake_up_stretch, printed only, the hand-run case above, and a kickback figure of the datasheet's split sweep (0.41 mV at a 200 mV split) that signoff read as lacking its unit prefix. `make test` prints it.
+`signoff/pending` holds what is not met or not settled: the stretch row wake_up_stretch, printed only, the hand-run case above, and a kickback figure of the datasheet's split sweep (0.416 mV at a 10 mV split, ff_hot, 85 C) that signoff reads as lacking its unit prefix. `make test` prints it.
