@@ -27,11 +27,13 @@ xrdn2 rdn PDI_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xrop READY rdy_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pin, off in power-down
 xron READY rdy_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ holds the pin at VSS in power-down
 
-* latch clock, sae and ready
+* latch clock, sae and the wake state
+* The latch clock waits for the sequencer's reset release, never for READY, so the read of the
+* release cycle fires on time. SEQ_RST_N is low whenever PD is high, so it also carries PD.
 xsap1 sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ resets the latch after SAE falls
-xsap2 sae_b READY VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same
+xsap2 sae_b SEQ_RST_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same
 xsan1 sae_b SAE san VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall, the critical edge of the sense path
-xsan2 san READY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xsan2 san SEQ_RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 xsop SAE_INT sae_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clock into about 10 fF within the 0.3 ns budget, off in power-down
 xson SAE_INT sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ reset edge
 
