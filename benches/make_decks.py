@@ -10,9 +10,12 @@ import pathlib
 
 PERIOD = 10.0  # ns, 100 MHz
 EDGE = 0.08  # ns, bench edges
-PD_DELAY = 0.2  # PD is launched just after the rising edge
+PD_RISE = 0.2  # PD is launched just after the rising edge
+PD_FALL = 1.0  # release at the end of the launch window, the least time for the wake
+PD_FALL_EARLY = 0.1  # release at the start of the window, the longest wake-up
 PCH_ON, PCH_OFF = 0.05, 2.0
 WL_ON, WL_OFF = 2.5, 5.0
+READ_WL_NS = 2.5  # word-line pulse of a read, ending at WL_OFF
 SAE_ON, SAE_OFF = 6.0, 9.5
 DATA_AT = 0.5
 ROWS = 16
@@ -48,9 +51,9 @@ def cycle(pd=False, op=None):
     return {"pd": pd, "op": op}
 
 
-def wake():
-    """Power-down for one cycle, then the cycle in which PD falls."""
-    return [cycle(pd=True), cycle()]
+def power_down(cycles=1):
+    """Cycles with PD held; the next cycle is the release cycle, which reads or writes itself."""
+    return [cycle(pd=True) for _ in range(cycles)]
 
 
 def clock(stop, held=None):
@@ -64,7 +67,7 @@ def clock(stop, held=None):
     return wave.text()
 
 
-def controls(plan, split_driver=False, clock_held=None):
+def controls(plan, split_driver=False, clock_held=None, release=PD_FALL, read_wl=READ_WL_NS):
     """Sources for PD, PCH, SAE, the word lines and the write or split drivers, and the read schedule."""
     pd, pch, sae = Pwl("{vdd}"), Pwl(), Pwl()
     lines = [Pwl() for _ in range(ROWS)]
@@ -77,7 +80,7 @@ def controls(plan, split_driver=False, clock_held=None):
         start = index * PERIOD
 
         # power-down, launched from the clock
-        pd.set(start + PD_DELAY, "{vdd}" if step["pd"] else "0")
+        pd.set(start + (PD_RISE if step["pd"] else release), "{vdd}" if step["pd"] else "0")
         if step["pd"]:
             first_pending = True
         if not step["op"]:
@@ -103,7 +106,7 @@ def controls(plan, split_driver=False, clock_held=None):
             split_enable.pulse(start + WL_ON, start + WL_OFF)
             split_disable.pulse(start + WL_ON, start + WL_OFF, "0")
         else:
-            lines[row].pulse(start + WL_ON, start + WL_OFF)
+            lines[row].pulse(start + WL_OFF - read_wl, start + WL_OFF)
         sae.pulse(start + SAE_ON, start + SAE_OFF)
         label = "first" if first_pending else "read"
         first_pending = False
@@ -232,9 +235,10 @@ def probes(cosim):
 
 def wake_read():
     pattern = [row % 2 == 0 for row in range(ROWS)]
-    plan = wake()
+    # Power down right after the last write, so one line of the pair rests low
+    plan = power_down()
     plan += [cycle(op=("write", row, int(pattern[row]))) for row in range(ROWS)]
-    plan += wake()[:1] + wake()
+    plan += power_down()
     plan += [cycle(op=("read", row, int(pattern[row]))) for row in range(ROWS)]
     plan += [cycle(op=("write", row, int(not pattern[row]))) for row in range(ROWS)]
     plan += [cycle(op=("read", row, int(not pattern[row]))) for row in reversed(range(ROWS))]
@@ -247,13 +251,14 @@ def wake_read():
             f"tran 50p {stop:.0f}n 0 20p",
             f"write wake_read.raw {probes(True)}",
             ".endc"]
-    write("wake_read", "* wake_read: wake, write, power down, wake, read, write the complement, read", body, schedule)
+    write("wake_read", "* wake_read: wake, write, power down, read in the release cycle, write the complement, read", body, schedule)
 
 
 def delay():
-    plan = wake() + [cycle(op=("read", 0, 0)), cycle(op=("read", 0, 1)), cycle(op=("read", 0, 0))]
+    # A 1 in the release cycle flips DOUT from its power-down level, then a 0
+    plan = power_down() + [cycle(op=("read", 0, 1)), cycle(op=("read", 0, 0))]
     sources, schedule = controls(plan, split_driver=True)
-    schedule = [(time, bit, "prime" if index == 0 else "read") for index, (time, bit, _) in enumerate(schedule)]
+    schedule = [(time, bit, "read") for time, bit, _ in schedule]
     stop = len(plan) * PERIOD
     body = [*includes(False), "", ".param split=0.06", "", *periphery(), "", *sources, "", *macro(False), "",
             ".control",
@@ -261,11 +266,11 @@ def delay():
             f"tran 10p {stop:.0f}n",
             f"write delay.raw {probes(False)}",
             ".endc"]
-    write("delay", "* delay: priming read, then a 60 mV read of each polarity", body, schedule)
+    write("delay", "* delay: a 60 mV read in the release cycle, then one of the other polarity", body, schedule)
 
 
 def offset():
-    plan = wake() + [cycle(op=("offset", 0, 1))]
+    plan = power_down() + [cycle(op=("offset", 0, 1))]
     sources, _ = controls(plan, split_driver=True)
     stop = len(plan) * PERIOD
     # The offset command includes this body by its own path, so its includes are relative.
@@ -281,13 +286,13 @@ def offset():
 def standby():
     # PD held for 14 cycles: the clock runs over cycles 2 to 8, stays low over 8 to 13, and runs again for the wake-up
     held, still = 14, (8, 13)
-    plan = [cycle(pd=True) for _ in range(held)] + [cycle(), cycle(op=("read", 0, 1)), cycle(op=("read", 1, 0))]
-    sources, schedule = controls(plan, clock_held=still)
+    plan = power_down(held) + [cycle(op=("read", 0, 1)), cycle(op=("read", 1, 0))]
+    sources, schedule = controls(plan, clock_held=still, release=PD_FALL_EARLY)
     stop = len(plan) * PERIOD
     running = (2 * PERIOD, still[0] * PERIOD)
     quiet = ((still[0] + 1) * PERIOD, still[1] * PERIOD)
     held_span = f"from={running[0]:.0f}n to={quiet[1]:.0f}n"
-    release = held * PERIOD + PD_DELAY
+    release = held * PERIOD + PD_FALL_EARLY
 
     # Average the macro's supplies over whole cycles, with the clock running and with it held low;
     # the array, bench drivers and reference only with the clock running
@@ -308,7 +313,8 @@ def standby():
             f"meas tran ready_pd_max max v(ready) {held_span}",
             f"meas tran vdds_pd avg v(xdut.vdds) {held_span}",
             f"meas tran clk_still_max max v(clk) from={quiet[0]:.0f}n to={quiet[1]:.0f}n",
-            f"meas tran ready_woken find v(ready) at={release + PERIOD + 2:.1f}n",
+            "* READY at the pin by the first rising edge after the release",
+            f"meas tran ready_woken find v(ready) at={(held + 1) * PERIOD:.1f}n",
             "* sequencer reset release after the CLK edge that launched PD's fall, for the flow's SDC",
             f"meas tran clk_launch when v(clk)={{vdd/2}} rise=1 from={held * PERIOD - 1:.0f}n",
             f"meas tran rst_release when v(xdut.seq_rst_n)={{vdd/2}} rise=1 from={release:.1f}n",
@@ -333,7 +339,7 @@ def standby():
 def energy():
     rows = 4
     pattern = [row % 2 == 0 for row in range(rows)]
-    plan = wake() + [cycle(op=("write", row, int(pattern[row]))) for row in range(rows)]
+    plan = power_down() + [cycle(op=("write", row, int(pattern[row]))) for row in range(rows)]
     reads = [cycle(op=("read", row % rows, int(pattern[row % rows]))) for row in range(12)]
     counted_from = len(plan) + 2
     plan += reads
