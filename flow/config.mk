@@ -6,8 +6,8 @@ CELL_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = wake_seq
 export PLATFORM = sky130hd
 
-# Read the RTL with slang, at one wake-up edge unless WAKE_CYCLES is given
-WAKE_CYCLES ?= 1
+# Read the RTL with slang, waking in the release cycle unless WAKE_CYCLES is given
+WAKE_CYCLES ?= 0
 export VERILOG_FILES = $(ROOT)/rtl/wake_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_TOP_PARAMS = WAKE_CYCLES $(WAKE_CYCLES)

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 output=build/seq
-wake_cycles=${WAKE_CYCLES:-1}
+wake_cycles=${WAKE_CYCLES:-0}
 final_netlist=build/flow/results/sky130hd/wake_seq/base/6_final.v
 
 if [[ ! -f rtl/wake_seq.sv ]]; then

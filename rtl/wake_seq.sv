@@ -3,12 +3,9 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-  parameter int WAKE_CYCLES = 1
+  parameter int WAKE_CYCLES = 0
 ) (
-  // clk has no load when WAKE_CYCLES is 0
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic clk,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic rst_n,
   output logic ready,
   output logic pch_hold
@@ -19,12 +16,21 @@ module wake_seq #(
     $error("wake_seq: WAKE_CYCLES must be 0 or more");
   end
 
-  if (WAKE_CYCLES == 0) begin : no_count
+  if (WAKE_CYCLES == 0) begin : release_cycle
 
-    // Pass the reset straight through, so ready rises and precharge is let go
-    // as soon as rst_n is deasserted. No flip-flop is built in this case.
-    assign ready    = rst_n;
-    assign pch_hold = ~rst_n;
+    logic done;
+
+    // Flag the falling edge after release
+    always_ff @(negedge clk or negedge rst_n) begin
+      if (!rst_n) done <= 1'b0;
+      else        done <= 1'b1;
+    end
+
+    // Hold no precharge
+    // The reset can come free as late as 2.5 ns into the release cycle, and a hold
+    // released from it would keep the pull-ups on into the word line.
+    assign ready    = done;
+    assign pch_hold = 1'b0;
 
   end else if (WAKE_CYCLES == 1) begin : one_edge
 
