@@ -24,7 +24,7 @@ all: build
 
 build: $(SEQ) $(DECKS) $(GDS)
 
-$(SEQ) &: rtl/wake_seq.sv rtl/build.sh ragsensewake/seqnet.py flow/config.mk flow/wake_seq.sdc flow/run.sh
+$(SEQ) &: rtl/wake_seq.sv rtl/build.sh ragsensewake/seqnet.py flow/config.mk flow/pdn.tcl flow/wake_seq.sdc flow/run.sh
 	bash rtl/build.sh
 
 $(GDS): layout/sa_core.py

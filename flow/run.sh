@@ -26,11 +26,11 @@ done
 mkdir -p "$work" "$timing"
 
 # Start afresh when the configuration changed
-# The flow's targets depend on the RTL and the SDC but not on config.mk or WAKE_CYCLES.
+# The flow's targets depend on the RTL and the SDC but not on config.mk, pdn.tcl or WAKE_CYCLES.
 export WAKE_CYCLES=${WAKE_CYCLES:-0}
-stamp="$(sha256sum < "$root/flow/config.mk" | cut -d ' ' -f 1) WAKE_CYCLES=$WAKE_CYCLES"
+stamp="$(cat "$root/flow/config.mk" "$root/flow/pdn.tcl" | sha256sum | cut -d ' ' -f 1) WAKE_CYCLES=$WAKE_CYCLES"
 if [[ -e "$work/results" && "$(cat "$work/configuration" 2>/dev/null)" != "$stamp" ]]; then
-    echo "flow: flow/config.mk or WAKE_CYCLES changed since the last run, so every stage is redone"
+    echo "flow: flow/config.mk, flow/pdn.tcl or WAKE_CYCLES changed since the last run, so every stage is redone"
     rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
 fi
 echo "$stamp" > "$work/configuration"
