@@ -2,32 +2,62 @@
 
 # Clock at the macro's CLK pin
 # Every delay below counts from the CLK edge at the pin, where the benches measure it,
-# so the clock is propagated from the port once the tree is built.
-set period 10.0
-create_clock -name clk -period $period [get_ports clk]
+# so the clock is propagated from the port once the tree is built. The flow's synthesis
+# takes its clock target from the line that sets clk_period.
+set clk_period 10.0
+create_clock -name clk -period $clk_period [get_ports clk]
 set_input_transition 0.08 [get_ports clk]
 
 # Derate cells and nets by 5%
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Reset release by the VDDS detector in sa_ctrl
-# The standby bench prints release_ns, from the CLK edge to seq_rst_n's rise, with PD launched
-# 0.2 ns after the edge: 1.284 ns at ss_cold and 0.755 ns at ff_hot (signoff sim of standby on
-# the extracted core, with this flow's final netlist on VDDS). PD may come from 0 to 1 ns
-# after the edge, so the release lies between 0.755 - 0.2 and 1.284 + 0.8 ns. Recovery is
-# timed against the next edge and removal against the launching one. The slews are the
-# 20 to 80% rise of seq_rst_n in the same two runs' decks, rerun with that one measure added.
-set_input_delay -clock clk -max [expr {1.284 + 0.8}] [get_ports rst_n]
-set_input_delay -clock clk -min [expr {0.755 - 0.2}] [get_ports rst_n]
-set_input_transition -max 0.19 [get_ports rst_n]
-set_input_transition -min 0.10 [get_ports rst_n]
+# Measured release of the VDDS detector in sa_ctrl
+# release_slow and release_fast are the standby bench's release_ns, from the CLK edge to
+# seq_rst_n's rise, at ss_cold and ff_hot (signoff sim of standby on the extracted core,
+# with the flow's netlist on VDDS), with PD launched pd_measured after the edge. The slews
+# are the 20 to 80% rise of seq_rst_n in the same two runs' decks, rerun with that one
+# measure added.
+set release_slow 1.284
+set release_fast 0.755
+set release_slew_slow 0.19
+set release_slew_fast 0.10
+set pd_measured 0.2
 
-# Outputs into sa_ctrl
+# PD launch window after the edge
+set pd_earliest 0.1
+set pd_latest 1.0
+
+# Release the reset within the launch window
+# Each end of the release moves with PD's launch. Recovery is timed against the
+# flip-flop's next active edge (the falling edge at 5 ns when WAKE_CYCLES is 0) and
+# removal against the one before.
+set_input_delay -clock clk -max [expr {$release_slow + $pd_latest - $pd_measured}] [get_ports rst_n]
+set_input_delay -clock clk -min [expr {$release_fast - ($pd_measured - $pd_earliest)}] [get_ports rst_n]
+set_input_transition -max $release_slew_slow [get_ports rst_n]
+set_input_transition -min $release_slew_fast [get_ports rst_n]
+
+# Load the outputs with sa_ctrl
 # Each drives one isolated gate stage of sa_ctrl (about 2 fF of gate) and its wire.
 set_load 0.004 [get_ports {ready pch_hold}]
 
-# Release precharge by 1.5 ns and raise ready by 5 ns after the edge
-set_output_delay -clock clk -max [expr {$period - 1.5}] [get_ports pch_hold]
-set_output_delay -clock clk -max [expr {$period - 5.0}] [get_ports ready]
-set_output_delay -clock clk -min 0.0 [get_ports {ready pch_hold}]
+# Reach sa_ctrl with ready by 9 ns after the edge
+# sa_ctrl's isolation stage and the READY pin need the rest of the cycle, so READY is
+# at the pin before the next edge.
+set_output_delay -clock clk -max [expr {$clk_period - 9.0}] [get_ports ready]
+set_output_delay -clock clk -min 0.0 [get_ports ready]
+
+# Release precharge by 1.5 ns after the edge
+# This applies only where a register drives pch_hold. At WAKE_CYCLES of 0 a tie cell
+# holds it low, and flow/timing.tcl checks that tie cell.
+set registers [lmap cell [all_registers -cells] {get_full_name $cell}]
+set hold_registers {}
+foreach cell [get_fanin -to [get_ports pch_hold] -flat -only_cells] {
+  if {[get_full_name $cell] in $registers} {
+    lappend hold_registers [get_full_name $cell]
+  }
+}
+if {[llength $hold_registers] > 0} {
+  set_output_delay -clock clk -max [expr {$clk_period - 1.5}] [get_ports pch_hold]
+  set_output_delay -clock clk -min 0.0 [get_ports pch_hold]
+}
