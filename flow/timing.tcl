@@ -34,16 +34,51 @@ report_checks -path_delay max -group_path_count 10 -fields {slew cap input_pins}
 report_checks -path_delay min -group_path_count 10 -fields {slew cap input_pins} -digits 3 > $out/$corner.hold.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/$corner.drv.rpt
 
+# Find the tie cell that drives an output, if any
+# These are the platform's TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT, with the value each gives.
+set tie_pins {sky130_fd_sc_hd__conb_1/HI 1 sky130_fd_sc_hd__conb_1/LO 0}
+
+proc tie_driver {port_name} {
+  set net [[[ord::get_db_block] findBTerm $port_name] getNet]
+  set drivers {}
+  foreach iterm [$net getITerms] {
+    if {[$iterm isOutputSignal]} {
+      lappend drivers $iterm
+    }
+  }
+  if {[llength $drivers] != 1} {
+    return {}
+  }
+  set iterm [lindex $drivers 0]
+  set inst [$iterm getInst]
+  set lib_pin "[[$inst getMaster] getName]/[[$iterm getMTerm] getName]"
+  if {![dict exists $::tie_pins $lib_pin]} {
+    return {}
+  }
+  return [list [$inst getName] $lib_pin [dict get $::tie_pins $lib_pin]]
+}
+
 # Check that every reset pin and every output is timed both ways
+# An output that a tie cell drives is constant and has no path, so it is listed apart.
 set endpoints {}
+set constants {}
 foreach pin [all_registers -async_pins] {
   lappend endpoints recovery removal [get_full_name $pin] $pin
 }
 foreach port [all_outputs] {
-  lappend endpoints output_setup output_hold [get_full_name $port] $port
+  set tie [tie_driver [get_full_name $port]]
+  if {[llength $tie] > 0} {
+    lappend constants [get_full_name $port] $tie
+  } else {
+    lappend endpoints output_setup output_hold [get_full_name $port] $port
+  }
 }
 if {[llength $endpoints] == 0} {
   fail "no reset pin and no output to time"
+}
+foreach {name tie} $constants {
+  lassign $tie instance lib_pin value
+  puts [format "timing: %s: %-12s %-26s %s, tie cell %s (%s)" $corner constant $name $value $instance $lib_pin]
 }
 set setup [worst_slack -max]
 set hold [worst_slack -min]
