@@ -31,28 +31,34 @@ def instance_lines(lines):
 def test_flow_netlist_shape(final_netlist, kit):
     print("OpenROAD-shaped netlist: escaped names, empty pin lists, alphabetical ports")
     assert final_netlist.ports == ["clk", "pch_hold", "ready", "rst_n"]
-    assert len(final_netlist.instances) == 11
+    assert len(final_netlist.instances) == 10
     ports, lines, used, left_out = build_netlist(final_netlist, *kit, MACRO_ORDER)
     assert ports == ["CLK", "RST_N", "READY", "PCH_HOLD"]
     assert left_out == {"sky130_fd_sc_hd__tapvpwrvgnd_1": 2, "sky130_fd_sc_hd__fill_8": 1,
                         "sky130_fd_sc_hd__fill_1": 1}
-    assert sorted(used) == ["sky130_fd_sc_hd__clkdlybuf4s15_1", "sky130_fd_sc_hd__conb_1",
-                            "sky130_fd_sc_hd__decap_3", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1"]
+    assert sorted(used) == ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1",
+                            "sky130_fd_sc_hd__decap_3", "sky130_fd_sc_hd__dfrtn_1"]
 
 
 def test_flow_netlist_connections(final_netlist, kit):
-    print("pins of the flip-flop, the tie cell and the port buffers")
+    print("pins of the falling-edge flip-flop, the two tie cells and the port buffers")
     _, lines, _, _ = build_netlist(final_netlist, *kit, MACRO_ORDER)
     instances = instance_lines(lines)
-    # dfrtp_1 pins: CLK D RESET_B VGND VNB VPB VPWR Q
-    flop = instances["Xready__DFF_PN0_"]
-    assert flop[0] == "CLK" and flop[-1] == "sky130_fd_sc_hd__dfrtp_1"
+    # dfrtn_1 pins: CLK_N D RESET_B VGND VNB VPB VPWR Q
+    flop = instances["Xready__DFF_NN0_"]
+    assert flop[0] == "CLK" and flop[-1] == "sky130_fd_sc_hd__dfrtn_1"
     assert flop[3:7] == ["VSS", "VSS", "VDDS", "VDDS"]
-    tie = instances["Xready__DFF_PN0__1"]
+    # conb_1 pins: VGND VNB VPB VPWR HI LO
+    tie = instances["Xready__DFF_NN0__2"]
     assert tie[4] == flop[1], "the tie cell's HI drives D"
     assert re.fullmatch(r".*_lo_open", tie[5])
-    assert instances["Xinput2"][0] == "RST_N" and instances["Xinput2"][5] == flop[2]
-    assert instances["Xoutput4"][5] == "READY" and instances["Xoutput3"][5] == "PCH_HOLD"
+    hold_tie = instances["X_4__1"]
+    assert hold_tie[5] == "PCH_HOLD", "the other tie cell's LO drives the pch_hold port"
+    assert re.fullmatch(r".*_hi_open", hold_tie[4])
+    assert hold_tie[:4] == ["VSS", "VSS", "VDDS", "VDDS"]
+    # buf_1 pins: A VGND VNB VPB VPWR X
+    assert instances["Xinput3"][0] == "RST_N" and instances["Xinput3"][5] == flop[2]
+    assert instances["Xoutput4"][0] == flop[7] and instances["Xoutput4"][5] == "READY"
     assert instances["XFILLER_2_4"][:4] == ["VSS", "VSS", "VDDS", "VDDS"]
 
 
