@@ -20,8 +20,9 @@ rrst rst_source rst_n 100
 crst rst_n 0 3.6f $ dfrtp_1 RESET_B pin, Liberty tt
 
 * Sequencer between bridges
-* The RTL has no delay of its own. The bridges add 100 ps, so a d_cosim delay
-* of 190 ps gives the 0.29 ns clock-to-ready of the kit cells at tt.
+* The RTL has no delay of its own. The bridges add 100 ps to the d_cosim delay
+* of 190 ps that wake_read uses, about 0.29 ns in all. The flow's kit cells take
+* 0.40 ns from the falling clock edge to ready at tt (seq_kitcells.sp).
 ain [clk rst_n] [clk_d rst_n_d] to_digital
 aseq [clk_d rst_n_d] [ready_d hold_d] sequencer
 aout [ready_d hold_d] [ready pch_hold] to_analog
@@ -48,55 +49,43 @@ tran 5p 90n 0 20p
 let finish = time[length(time) - 1]
 
 * Preset every measure so a failed one reads as a miss
-let edge1 = -1
-let edge3 = -1
-let edge7 = -1
+let fall3 = -1
+let fall6 = -1
 let rise1 = -1
 let rise2 = -1
 let fall1 = -1
-let hold_rise = -1
-let hold_fall1 = -1
 let ready_early = 9
-let hold_early = -9
+let hold_high = 9
 
-* Find the edges and the changes of the outputs
-meas tran edge1 when v(clk)=0.9 rise=1
-meas tran edge3 when v(clk)=0.9 rise=3
-meas tran edge7 when v(clk)=0.9 rise=7
-meas tran hold_rise when v(pch_hold)=0.9 rise=1
+* Find the falling edges and the changes of ready
+meas tran fall3 when v(clk)=0.9 fall=3
+meas tran fall6 when v(clk)=0.9 fall=6
 meas tran rise1 when v(ready)=0.9 rise=1
-meas tran hold_fall1 when v(pch_hold)=0.9 fall=1
 meas tran fall1 when v(ready)=0.9 fall=1
 meas tran rise2 when v(ready)=0.9 rise=2
 meas tran ready_early max v(ready) from=0 to=25n
-meas tran hold_early min v(pch_hold) from=6n to=25n
+meas tran hold_high max v(pch_hold) from=1n to=90n
 
-* Judge the start, the first wake and the wake after a reset mid-run
-* d_cosim holds its outputs at 0 until the first input event reaches Icarus,
-* so pch_hold is judged from 1 ns after the first clock edge.
-let hold_start = hold_rise - edge1
-let delay1 = rise1 - edge3
-let delay2 = rise2 - edge7
-let hold_skew = hold_fall1 - rise1
+* Judge the first wake and the wake after a reset mid-run
+* The reset comes free at 22 and 58 ns, so ready must rise at the falling edges of
+* 30 and 60 ns, and never at the rising edges of 25 and 65 ns.
+let delay1 = rise1 - fall3
+let delay2 = rise2 - fall6
 let failures = 0
 if finish < 89.9n
   echo "seq_cosim: FAIL transient stopped at $&finish s"
   let failures = failures + 1
 end
-if hold_start < 0 or hold_start > 1n
-  echo "seq_cosim: FAIL pch_hold not high by the first clock edge in reset"
+if hold_high > 0.1
+  echo "seq_cosim: FAIL pch_hold rose, which WAKE_CYCLES of 0 never drives"
   let failures = failures + 1
 end
-if ready_early > 0.1 or hold_early < 1.7
-  echo "seq_cosim: FAIL ready or pch_hold not at reset level before release"
+if ready_early > 0.1
+  echo "seq_cosim: FAIL ready not at reset level before release"
   let failures = failures + 1
 end
 if delay1 < 0 or delay1 > 1n
-  echo "seq_cosim: FAIL first ready not at the first edge after release"
-  let failures = failures + 1
-end
-if abs(hold_skew) > 0.2n
-  echo "seq_cosim: FAIL pch_hold did not fall with ready"
+  echo "seq_cosim: FAIL first ready not at the first falling edge after release"
   let failures = failures + 1
 end
 if fall1 < 52n or fall1 > 53n
@@ -104,12 +93,12 @@ if fall1 < 52n or fall1 > 53n
   let failures = failures + 1
 end
 if delay2 < 0 or delay2 > 1n
-  echo "seq_cosim: FAIL second ready not at the first edge after release"
+  echo "seq_cosim: FAIL second ready not at the first falling edge after release"
   let failures = failures + 1
 end
-print edge1 hold_rise hold_start edge3 rise1 delay1 hold_skew fall1 edge7 rise2 delay2 ready_early hold_early
-echo "seq_cosim: pch_hold valid $&hold_start s after the first clock edge"
-echo "seq_cosim: ready $&delay1 s after the first edge past release, $&delay2 s after the second release"
+print fall3 rise1 delay1 fall1 fall6 rise2 delay2 ready_early hold_high
+echo "seq_cosim: highest pch_hold $&hold_high V"
+echo "seq_cosim: ready $&delay1 s after the first falling edge past release, $&delay2 s after the second release"
 echo "seq_cosim: failures = $&failures"
 if failures > 0
   quit 1

@@ -21,7 +21,7 @@ let clocked = -1
 let held_low = -1
 let held_high = -1
 let ready_level = 9
-let hold_level = -9
+let hold_level = 9
 let failures = 0
 
 * Average over ten whole cycles with the clock running
@@ -32,7 +32,7 @@ if time[length(time) - 1] < 129.9n
 end
 meas tran clocked avg i(vsense) from=25n to=125n
 meas tran ready_level max v(ready) from=25n to=125n
-meas tran hold_level min v(pch_hold) from=25n to=125n
+meas tran hold_level max v(pch_hold) from=25n to=125n
 
 * Average again with the clock held low, then high
 alterparam clock_high=0
@@ -55,7 +55,8 @@ end
 meas tran held_high avg i(vsense) from=25n to=125n
 
 * Judge the reset state and print the currents
-if ready_level > 0.3 * 1.98 or hold_level < 0.7 * 1.98
+* WAKE_CYCLES of 0 holds no precharge, so pch_hold stays low like ready.
+if ready_level > 0.3 * 1.98 or hold_level > 0.3 * 1.98
   echo "seq_kitcells_ff_hot: FAIL outputs not at reset level"
   let failures = failures + 1
 end
