@@ -97,7 +97,7 @@ The project needs `signoff`, the sign-off command of this workplace, which is no
 | DOUT | output | Read data, high when BL is above BLB; holds between reads; low in power-down |
 | READY | output | High once reads are allowed; driven on VDD and held low while PD is high |
 
-The first read after a wake-up starts at the first rising CLK edge after PD falls, without waiting to sample READY. The sequencer raises READY at that same edge, so a controller that waits for READY loses a cycle and reads about 27 ns after the release, outside the 20 ns wake-up limit. Every bench follows this rule.
+The first read after a wake-up starts at the first rising CLK edge after PD falls, without waiting to sample READY. With WAKE_CYCLES of 0 the sequencer raises its ready at the falling CLK edge before that rising edge (see Sequencer). Every bench follows this rule.
 
 A read cycle runs from a rising CLK edge: PCH from 0 to 2 ns, the word line (or the bench's split drivers) from 2.5 to 5 ns, SAE from 6.0 to 9.5 ns.
 
@@ -119,7 +119,7 @@ The benches are plain ngspice decks in `benches/`. The macro's benches (wake_rea
 
 A read counts as correct only when a StrongARM output falls below VDD/2 within 2 ns of SAE and DOUT then settles on the expected side (`ragsensewake/reads.py`). Patterns alternate in read order, so every measured read flips DOUT. A missing edge is printed as a failing value (1000 ns), never left out.
 
-The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and reads, split drivers, bench reference, at every corner) and of the sequencer's builds (`tests/cases/seq_*.sp`) are plain decks that are run by hand and are not part of CI. One of them is a listed miss, named in `signoff/pending`: with the flow's netlist, `seq_kitcells_ss_cold.sp` sees ready fall 1.05 ns after its reset is asserted, outside the case's 1 ns window, because the flow put delay-cell port buffers on rst_n and ready.
+The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and reads, split drivers, bench reference, at every corner) and of the sequencer's builds (`tests/cases/seq_*.sp`) are plain decks that are run by hand with `ngspice -b` from the repository root and are not part of CI. The sequencer's cases follow WAKE_CYCLES of 0: ready must rise at the first falling edge after each release and pch_hold must stay low. Run on 2026-12-25 with the build described under Sequencer, each of the four printed failures = 0, and `seq_kitcells_ss_cold.sp` saw ready fall 0.64 ns after its reset was asserted, within its 1 ns window.
 
 ## Layout
 
@@ -135,57 +135,82 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 ## Sequencer
 
-`rtl/wake_seq.sv` counts WAKE_CYCLES rising edges (default 1) after its reset is released, holding precharge, then raises ready. `rtl/build.sh`, which `make build` runs, compiles it for ngspice's d_cosim with Icarus, takes it through the stock OpenROAD flow on sky130hd (`bash flow/run.sh flow`), and then has `ragsensewake/seqnet.py` write the flow's final netlist (`6_final.v`) as a SPICE subcircuit of kit cells on VDDS. Beside it goes a copy of each cell used, with junction areas added (the kit's netlists give none). The flow writes its ports in alphabetical order, so the subcircuit is given the pin order in which `spice/ragsensewake.spice` instantiates it. The flow's files land in `build/flow/`, the Icarus build and the two SPICE files in `build/seq/`.
+`rtl/wake_seq.sv` brings ready back after power-down. The release cycle is the one whose rising CLK edge (E0) launched PD's fall, and the VDDS detector releases the sequencer's reset rst_n in it, 0.5 to 2.5 ns after E0. WAKE_CYCLES (default 0) sets when ready rises:
+
+| WAKE_CYCLES | ready | pch_hold |
+|---|---|---|
+| 0 (default) | rises at the falling CLK edge of the release cycle, 5 ns after E0 | constant low |
+| N of 1 or more | rises at the N-th rising edge after the release | high from reset until ready rises |
+
+At 0, ready comes from a flip-flop on the falling clock edge, with its D tied high and rst_n as its asynchronous active-low reset, and it is budgeted to reach the macro's READY pin before E1 (see Flow). The precharge hold is inactive at 0 because the reset can come free as late as 2.5 ns after E0, and a hold released from it through the port buffers would keep the pull-ups on into the word line. PCH alone then precharges the release cycle. Both outputs take their reset values as soon as rst_n is asserted, whatever the clock does. `rtl/wake_seq_tb.sv` checks WAKE_CYCLES of 0, 1, 2 and 3 against this table at every nanosecond and times each rise of ready against its edge, through resets with the clock high, low and stopped.
+
+`rtl/build.sh`, which `make build` runs, compiles the sequencer for ngspice's d_cosim with Icarus, takes it through the stock OpenROAD flow on sky130hd (`bash flow/run.sh flow`), and then has `ragsensewake/seqnet.py` write the flow's final netlist (`6_final.v`) as a SPICE subcircuit of kit cells on VDDS. Beside it goes a copy of each cell used, with junction areas added (the kit's netlists give none). The flow writes its ports in alphabetical order, so the subcircuit is given the pin order in which `spice/ragsensewake.spice` instantiates it. Both builds take WAKE_CYCLES from the environment, 0 unless it is set. The flow's files land in `build/flow/`, the Icarus build and the two SPICE files in `build/seq/`.
 
 ### Flow
 
-`flow/config.mk` configures the flow, `flow/wake_seq.sdc` constrains it, and `flow/run.sh` runs `make -f $FLOW_HOME/Makefile finish` with every output under `build/flow/`. The flow's own synthesis reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang) and takes WAKE_CYCLES from VERILOG_TOP_PARAMS, 1 unless the environment sets it. The die is fixed at 40 x 40 um around a core of 29.9 x 29.92 um. Timing repair runs at the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a hold margin of 0.1 ns, on 2 cores. The flow's targets are files, so a second run with nothing changed redoes no stage but the GDS merge, whose target the flow always remakes (3 s). The targets do not depend on config.mk or on WAKE_CYCLES, so `run.sh` starts afresh when either has changed since the last run.
+`flow/config.mk` configures the flow, `flow/wake_seq.sdc` constrains it, `flow/pdn.tcl` draws its power grid, and `flow/run.sh` runs `make -f $FLOW_HOME/Makefile finish` with every output under `build/flow/`. The flow's own synthesis reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang) and takes WAKE_CYCLES from VERILOG_TOP_PARAMS. Timing repair runs at the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a hold margin of 0.1 ns, on 2 cores. The flow's targets are files, so a second run with nothing changed redoes no stage but the GDS merge, whose target the flow always remakes (3 s). The targets do not depend on config.mk, pdn.tcl or WAKE_CYCLES, so `run.sh` starts afresh when any of them has changed since the last run.
 
-With WAKE_CYCLES of 1 the sequencer is one reset flip-flop whose D is tied high, and it has no register-to-register path. Its timed paths are the recovery and removal of its reset and its two outputs. Every delay counts from the CLK edge at the macro's pin, where the benches measure it, and the clock is propagated from there. Cells and nets are derated by 5% early and late.
+The die is 20.24 x 27.2 um around a core of 14.72 x 21.76 um (32 sites by 8 rows), narrow enough for the macro's column slice of at most 20.96 um. The platform's own power grid can't be used on it, because its met4 straps need a die of about 31 um (PDN-0185) and it names the rail VDD. `flow/pdn.tcl` connects every cell to VDDS and VSS instead, with met1 follow-pins and met4 straps 1.6 um wide at an 8 um pitch, two of each net, which are also the block's power pins. PWR_NETS_VOLTAGES names VDDS for the flow's IR-drop report.
+
+The platform's DONT_USE_CELLS list is extended with clkdlybuf4s15 cells, whose layout Magic's full rules flag once placed (below). With that cell left out, the flow's port buffering took another delay cell, clkdlybuf4s25_1, so BUFFER_PORTS_ARGS names buf_1 as the port buffer.
+
+The final netlist at WAKE_CYCLES of 0 holds these cells:
+
+| Instance | Cell | Function |
+|---|---|---|
+| `ready$_DFF_NN0_` | sky130_fd_sc_hd__dfrtn_1 | the flag behind ready, on the falling edge |
+| `ready$_DFF_NN0__2` | sky130_fd_sc_hd__conb_1 | ties D high |
+| `_4__1` | sky130_fd_sc_hd__conb_1 | ties pch_hold low, driving the pin directly |
+| `input3` | sky130_fd_sc_hd__buf_1 | rst_n port buffer |
+| `output4` | sky130_fd_sc_hd__buf_1 | ready port buffer |
+
+Clock tree synthesis adds no buffer for the one sink, so clk drives the flip-flop directly. The flow's `write_verilog` leaves out its 5 tapvpwrvgnd_1 tap cells and 44 fill cells (9 fill_1, 7 fill_2, 7 fill_4 and 21 fill_8) as physical-only cells. Their kit netlists hold no device, so the transistor benches lose nothing, and `seqnet.py` also leaves out any such cell that a netlist does contain. The platform places no decap cells. Each kit cell of the netlist has a `[[cell]]` entry in `signoff/ragsensewake.toml` and stands in the cell lists of the offset and model_check benches, and `tests/test_seqnet.py` checks both against `build/seq/kit_cells.spice`.
+
+At WAKE_CYCLES of 0 the sequencer has no register-to-register path. Its timed paths are the recovery and removal of its reset, which go to the falling-edge flip-flop, and ready. Every delay counts from the CLK edge at the macro's pin, where the benches measure it, and the clock is propagated from there. Cells and nets are derated by 5% early and late.
 
 | Port | Constraint | Reason |
 |---|---|---|
 | clk | 10 ns period, 80 ps edges | the benches' clock |
-| rst_n | input delay 2.084 ns max and 0.555 ns min, 20 to 80% rise 0.19 ns max and 0.10 ns min | release of the VDDS detector in sa_ctrl (below) |
-| pch_hold | at sa_ctrl's input within 1.5 ns of the edge, 4 fF load | the precharge phase ends at 2 ns |
-| ready | at sa_ctrl's input within 5 ns of the edge, 4 fF load | SAE rises at 6 ns |
+| rst_n | input delay 2.084 ns max and 0.655 ns min, 20 to 80% rise 0.19 ns max and 0.10 ns min | release of the VDDS detector in sa_ctrl (below) |
+| ready | at sa_ctrl's input within 9.0 ns of the edge, 4 fF load | sa_ctrl's isolation stage and the READY pin need the rest of the cycle before E1 |
+| pch_hold | at sa_ctrl's input within 1.5 ns of the edge, 4 fF load, only where a register drives it (WAKE_CYCLES of 1 or more) | the precharge phase ends at 2 ns |
 
-The standby bench prints release_ns, the time from the CLK edge that launched PD's fall to the rise of seq_rst_n. With the flow's netlist on VDDS it reads 1.284 ns at ss_cold and 0.755 ns at ff_hot (`signoff sim` of standby on the extracted core, table below), with PD launched 0.2 ns after the edge. The port table allows PD from 0 to 1 ns after the edge, so the input delay runs from 0.755 - 0.2 to 1.284 + 0.8 ns. The slews come from the same two runs' decks, rerun by hand in ngspice with a 20 to 80% measure of seq_rst_n added.
+The standby bench prints release_ns, the time from the CLK edge that launched PD's fall to the rise of seq_rst_n. With the previous flow netlist on VDDS (clkdlybuf4s15_1 port buffers) it read 1.284 ns at ss_cold and 0.755 ns at ff_hot (`signoff sim` of standby on the extracted core), with PD launched 0.2 ns after the edge. PD may come 0.1 to 1.0 ns after the edge, so the input delay runs from 0.755 - 0.1 to 1.284 + 0.8 ns. The slews come from the same two runs' decks, rerun by hand in ngspice with a 20 to 80% measure of seq_rst_n added. These figures are named values at the top of the release constraints in the SDC, to be replaced when the release is measured again. With this netlist the standby bench prints 1.263 ns at ss_cold and 0.738 ns at ff_hot (table below), which the SDC does not use yet.
 
-The final netlist holds these cells:
-
-| Instance | Cell | Function |
-|---|---|---|
-| `ready$_DFF_PN0_` | sky130_fd_sc_hd__dfrtp_1 | the flag behind ready and pch_hold |
-| `ready$_DFF_PN0__1` | sky130_fd_sc_hd__conb_1 | ties D high |
-| `_1_` | sky130_fd_sc_hd__inv_1 | pch_hold |
-| `input2` | sky130_fd_sc_hd__clkdlybuf4s15_1 | rst_n port buffer |
-| `output3`, `output4` | sky130_fd_sc_hd__clkdlybuf4s15_1 | pch_hold and ready port buffers |
-
-The flow's port buffering chose clkdlybuf4s15_1. Clock tree synthesis adds no buffer for the one sink, so clk drives the flip-flop directly. The flow's `write_verilog` leaves out its 13 tapvpwrvgnd_1 tap cells and 107 fill cells (fill_1, fill_2, fill_4 and fill_8) as physical-only cells. Their kit netlists hold no device, so the transistor benches lose nothing, and `seqnet.py` also leaves out any such cell that a netlist does contain. The platform places no decap cells. Each kit cell of the netlist has a `[[cell]]` entry in `signoff/ragsensewake.toml` and stands in the offset bench's cell list, and `tests/test_seqnet.py` checks both against `build/seq/kit_cells.spice`.
-
-The bench logic_flow (`bash flow/run.sh`) runs the flow as above, then times `6_final.odb` in OpenROAD at each corner alone. Each session extracts the routed wires with OpenRCX from the kit's max (slow) or min (fast) calibre rules, reads the SDC, and has recovery and removal checks switched on (`sta_recovery_removal_checks_enabled`). The bench prints each check of the reset pin and the outputs, then setup_slack_ns and hold_slack_ns, each the worse corner with recovery and removal included, and route_violations, the markers in the detailed router's report `5_route_drc.rpt`. Reports and logs are in `build/flow/timing/`. It exits with an error when the flow stops, a report is missing, or the reset pin or an output is not timed both ways at a corner, so an infinite slack never passes.
+The bench logic_flow (`bash flow/run.sh`) runs the flow as above, then times `6_final.odb` in OpenROAD at each corner alone. Each session extracts the routed wires with OpenRCX from the kit's max (slow) or min (fast) calibre rules, reads the SDC, and has recovery and removal checks switched on (`sta_recovery_removal_checks_enabled`). The bench prints each check of the reset pins and the outputs, then setup_slack_ns and hold_slack_ns, each the worse corner with recovery and removal included, and route_violations, the markers in the detailed router's report `5_route_drc.rpt`. An output whose only driver is the HI or LO pin of the platform's tie cell (conb_1) is printed as constant, with its value and tie cell, and is not timed. Reports and logs are in `build/flow/timing/`. The bench exits with an error when the flow stops, a report is missing, or a reset pin or any other output is not timed both ways at a corner, so an infinite slack never passes.
 
 Slacks in ns from `signoff sim signoff/ragsensewake.toml logic_flow` on 2026-12-25, on the routed netlist above:
 
 | Check | slow | fast |
 |---|---|---|
-| rst_n recovery | 7.970 | 7.918 |
-| rst_n removal | 0.225 | 0.476 |
-| pch_hold setup | 0.252 | 1.082 |
-| pch_hold hold | 1.038 | 0.346 |
-| ready setup | 3.817 | 4.612 |
-| ready hold | 0.981 | 0.332 |
+| rst_n recovery | 3.308 | 3.059 |
+| rst_n removal | 4.931 | 5.427 |
+| ready setup | 2.999 | 3.658 |
+| ready hold | 5.811 | 5.270 |
+| pch_hold | constant 0, tie cell `_4__1` | constant 0, tie cell `_4__1` |
 
-It printed setup_slack_ns = 0.2521, hold_slack_ns = 0.2246 and route_violations = 0. The flow's KLayout deck (`make drc` in `build/flow`, run by hand) finds no fault in `6_final.gds`. Magic's full rules flag licon.8a six times, each inside one of the three clkdlybuf4s15_1 cells' own layout, and nothing beside the tie cell, so conb_1 is given no placement padding.
+It printed setup_slack_ns = 2.9992, hold_slack_ns = 4.9306 and route_violations = 0. Run by hand with `bash flow/run.sh` on a copy of the same tree, the flow at WAKE_CYCLES of 1 meets every check (setup 0.4376 ns, hold 0.1560 ns, 0 violations), and at WAKE_CYCLES of 3 pch_hold misses its 1.5 ns by 0.028 ns at the slow corner.
+
+The final GDS was checked by hand on 2026-12-25 with Magic's full rules (the kit's magicrc, `drc style drc(full)`, `drc check` over the whole block, then `drc count` and `drc listall why`). Magic finds no error, in the block's own routing or inside any cell it places:
+
+| Cell | Instances | Magic errors |
+|---|---|---|
+| wake_seq (routing, vias and pins) | 1 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | 1 | 0 |
+| sky130_fd_sc_hd__buf_1 | 2 | 0 |
+| sky130_fd_sc_hd__conb_1 | 2 | 0 |
+| sky130_fd_sc_hd__tapvpwrvgnd_1 | 5 | 0 |
+| sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8 | 9, 7, 7, 21 | 0 |
+
+The same check of the previous block's GDS flags licon.8a six times, two inside each of its three clkdlybuf4s15_1 port buffers. The flow's KLayout deck (`make drc` in `build/flow`, run by hand with the deck's threads set to 1) finds no marker in `6_final.gds`. Note that this deck checks only the back-end layers and the grid (its FEOL group is off), so it can't see a rule such as licon.8a.
 
 The macro's benches with this netlist, each a `signoff sim` of one bench at one corner on 2026-12-25, with sa_core extracted and the blocks around it from their schematics as in the results table:
 
 | Bench | Corner | Figures |
 |---|---|---|
-| standby | ff_hot | idd_na 1.151 nA (0.814 nA with CLK running, 1.151 nA with CLK held), ready_frac 1, errors 0, release_ns 0.755, wake_ns 16.29 |
-| standby | ss_cold | idd_na 0.092 nA (-0.177 nA with CLK running, 0.092 nA with CLK held), ready_frac 1, errors 0, release_ns 1.284, wake_ns 16.67 |
-| delay | tt | delay_ns 0.629 to 0.701 at 27 C and at most 0.734 at -40 C and 85 C, kickback at most 0.785 mV, errors 0 (also in 30 mismatch samples) |
+| standby | ff_hot | idd_na 1.164 nA (0.770 nA with CLK running, 1.164 nA with CLK held), ready_frac 1, errors 0, release_ns 0.738, wake_ns 16.28 |
+| standby | ss_cold | idd_na 0.092 nA (-0.233 nA with CLK running, 0.092 nA with CLK held), ready_frac 1, errors 0, release_ns 1.263, wake_ns 16.66 |
+| delay | tt | delay_ns 0.629 to 0.700 at 27 C and at most 0.734 at -40 C and 85 C, kickback at most 0.785 mV at 27 C and 1.082 mV at -40 C, errors 0 (also in 30 mismatch samples at each temperature) |
 | energy | tt | energy_pj 1.831, errors 0 |
 
 ## Model
@@ -214,4 +239,4 @@ The package `ragsensewake/` holds the measurement code (crossings with their edg
 
 ## Open items
 
-`signoff/pending` holds what is not met or not settled: the stretch row wake_up_stretch, printed only, the hand-run case above, and a kickback figure of the datasheet's split sweep (0.416 mV at a 10 mV split, ff_hot, 85 C) that signoff reads as lacking its unit prefix. `make test` prints it.
+`signoff/pending` holds what is not met or not settled: the stretch row wake_up_stretch, printed only, and a kickback figure of the datasheet's split sweep (0.416 mV at a 10 mV split, ff_hot, 85 C) that signoff reads as lacking its unit prefix. `make test` prints it.
