@@ -12,7 +12,7 @@ set_input_transition 0.08 [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Measured release of the VDDS detector in sa_ctrl
+# Name the measured release of the VDDS detector in sa_ctrl
 # release_slow and release_fast are the standby bench's release_ns, from the CLK edge to
 # seq_rst_n's rise, at ss_cold and ff_hot (signoff sim of standby on the extracted core,
 # with the flow's netlist on VDDS), with PD launched pd_measured after the edge. The slews
@@ -24,7 +24,7 @@ set release_slew_slow 0.19
 set release_slew_fast 0.10
 set pd_measured 0.2
 
-# PD launch window after the edge
+# Name the PD launch window after the edge
 set pd_earliest 0.1
 set pd_latest 1.0
 
