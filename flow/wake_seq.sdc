@@ -15,7 +15,8 @@ set_timing_derate -late 1.05
 # Name the measured release of the VDDS detector in sa_ctrl
 # release_slow and release_fast are the standby bench's release_ns, from the CLK edge to
 # seq_rst_n's rise, at ss_cold and ff_hot (signoff sim of standby on the extracted core,
-# with the flow's netlist on VDDS), with PD launched pd_measured after the edge. The slews
+# with the flow's earlier netlist, clkdlybuf4s15_1 port buffers, on VDDS), with PD
+# launched pd_measured after the edge. The slews
 # are the 20 to 80% rise of seq_rst_n in the same two runs' decks, rerun with that one
 # measure added.
 set release_slow 1.284
