@@ -9,7 +9,7 @@ TEMP ?= 27
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq/wake_seq.vvp build/seq/wake_seq.spice build/seq/kit_cells.spice
 GDS := build/gds/sa_core.gds
-DECKS := benches/wake_read.sp benches/delay.sp benches/offset.cir benches/standby.sp benches/standby_breakdown.sp benches/energy.sp
+DECKS := benches/wake_read.sp benches/delay.sp benches/offset.cir benches/standby.sp benches/standby_breakdown.sp benches/energy.sp benches/bias_start.sp
 
 # Locked corner of each process
 corner_tt := tt

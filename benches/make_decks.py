@@ -16,6 +16,7 @@ PD_FALL_EARLY = 0.1  # release at the start of the window, the longest wake-up
 PCH_ON, PCH_OFF = 0.05, 2.0
 WL_ON, WL_OFF = 2.5, 5.0
 READ_WL_NS = 2.5  # word-line pulse of a read, ending at WL_OFF
+BIAS_BUDGET_NS = 4.5  # tail current settled by this time after PD's fall
 SAE_ON, SAE_OFF = 6.0, 9.5
 DATA_AT = 0.5
 ROWS = 16
@@ -87,6 +88,8 @@ def controls(plan, split_driver=False, clock_held=None, release=PD_FALL, read_wl
             continue
         kind, row, bit = step["op"]
         pch.pulse(start + PCH_ON, start + PCH_OFF)
+        if kind == "precharge":
+            continue
 
         # write: word line with the write driver
         if kind == "write":
@@ -211,7 +214,7 @@ def macro(cosim):
         "* sequencer: Icarus through d_cosim, with the kit cells' clock-to-output delay and edges",
         ".model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)",
         ".model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)",
-        ".model seq_model d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/seq/wake_seq.vvp\"] delay=190p",
+        ".model seq_model d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/seq/wake_seq.vvp\"] delay=300p",
         "aseq_in [clk seq_rst_n] [clk_d seq_rst_n_d] seq_adc",
         "aseq [clk_d seq_rst_n_d] [seq_ready_d seq_hold_d] seq_model",
         "aseq_out [seq_ready_d seq_hold_d] [seq_ready seq_hold] seq_dac",
@@ -379,6 +382,38 @@ def flattened_analog(supplies):
     return body
 
 
+def bias_start():
+    # Release at the end of the launch window, then precharge only, so nothing but the bias moves
+    plan = power_down() + [cycle(op=("precharge", 0, 0)) for _ in range(5)]
+    sources, _ = controls(plan)
+    stop = len(plan) * PERIOD
+    release = PERIOD + PD_FALL
+    early = release + EDGE / 2 + BIAS_BUDGET_NS
+    settled = (stop - 5, stop - 1)
+    core = "xdut.xana.xcore"
+    body = [*includes(False), "", *periphery(), "", *sources, "", *macro(False), "",
+            ".control",
+            f"save v(pd) v(vdd) v(iref) i(viref) v(xdut.xana.vbn) v(xdut.xana.vbc) v({core}.pre_p) v({core}.pre_n)",
+            f"tran 10p {stop:.0f}n",
+            "* tail current seen at the loads, and the reference's own current",
+            f"let drop = 2*v(vdd) - v({core}.pre_p) - v({core}.pre_n)",
+            f"meas tran drop_early find drop at={early:.3f}n",
+            f"meas tran drop_settled avg drop from={settled[0]:.0f}n to={settled[1]:.0f}n",
+            f"meas tran iref_early find i(viref) at={early:.3f}n",
+            f"meas tran iref_settled avg i(viref) from={settled[0]:.0f}n to={settled[1]:.0f}n",
+            f"meas tran vbn_early find v(xdut.xana.vbn) at={early:.3f}n",
+            f"meas tran vbn_settled avg v(xdut.xana.vbn) from={settled[0]:.0f}n to={settled[1]:.0f}n",
+            f"meas tran vbc_early find v(xdut.xana.vbc) at={early:.3f}n",
+            f"meas tran vbc_settled avg v(xdut.xana.vbc) from={settled[0]:.0f}n to={settled[1]:.0f}n",
+            "let tail_error_pct = 100*abs(drop_early/drop_settled - 1)",
+            "let iref_error_pct = 100*abs(iref_early/iref_settled - 1)",
+            "let vbn_error_mv = 1000*(vbn_early - vbn_settled)",
+            "let vbc_error_mv = 1000*(vbc_early - vbc_settled)",
+            "print tail_error_pct iref_error_pct vbn_error_mv vbc_error_mv",
+            ".endc"]
+    write("bias_start", f"* bias_start: tail current and bias {BIAS_BUDGET_NS:g} ns after PD's fall against their settled values", body)
+
+
 def standby_breakdown():
     held = 6
     plan = [cycle(pd=True) for _ in range(held)]
@@ -413,4 +448,5 @@ if __name__ == "__main__":
     offset()
     standby()
     standby_breakdown()
+    bias_start()
     energy()
