@@ -15,7 +15,8 @@ PD_FALL = 1.0  # release at the end of the launch window, the least time for the
 PD_FALL_EARLY = 0.1  # release at the start of the window, the longest wake-up
 PCH_ON, PCH_OFF = 0.05, 2.0
 WL_ON, WL_OFF = 2.5, 5.0
-READ_WL_NS = 2.5  # word-line pulse of a read, ending at WL_OFF
+READ_WL_NS = 0.075  # read word-line pulse, about 60 mV at the slowest corner (fs_hot)
+WL_EDGE = 0.02  # ns, word-line inputs, so that a short read pulse reaches the full level
 BIAS_BUDGET_NS = 4.5  # tail current settled by this time after PD's fall
 SAE_ON, SAE_OFF = 6.0, 9.5
 DATA_AT = 0.5
@@ -26,15 +27,16 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 class Pwl:
     """A piecewise-linear source that moves between levels with the bench edge."""
 
-    def __init__(self, level="0"):
+    def __init__(self, level="0", edge=EDGE):
         self.points = [(0.0, level)]
         self.level = level
+        self.edge = edge
 
     def set(self, time, level):
         if level != self.level:
             if self.points[-1][0] < time:
                 self.points.append((time, self.level))
-            self.points.append((time + EDGE, level))
+            self.points.append((time + self.edge, level))
             self.level = level
 
     def pulse(self, start, stop, level="{vdd}"):
@@ -71,7 +73,7 @@ def clock(stop, held=None):
 def controls(plan, split_driver=False, clock_held=None, release=PD_FALL, read_wl=READ_WL_NS):
     """Sources for PD, PCH, SAE, the word lines and the write or split drivers, and the read schedule."""
     pd, pch, sae = Pwl("{vdd}"), Pwl(), Pwl()
-    lines = [Pwl() for _ in range(ROWS)]
+    lines = [Pwl(edge=WL_EDGE) for _ in range(ROWS)]
     write_enable, data = Pwl(), Pwl()
     split_enable, split_disable = Pwl(), Pwl("{vdd}")
     high_side, low_side = Pwl("{vdd}"), Pwl("{vdd}")
@@ -334,7 +336,7 @@ def standby():
             "print idd_na idd_clock_na idd_still_na i_vdd_clock_na i_iref_clock_na i_vdd_still_na i_iref_still_na",
             "print i_vdda_na i_vbench_na i_vddr_na iref_pin_max iref_headroom_mv ready_pd_mv vdds_pd clk_still_max ready_frac",
             "print release_ns",
-            f"write standby.raw {probes(False)} i(vdd) v(xdut.vdds)",
+            f"write standby.raw {probes(False)} i(vdd) v(xdut.vdds) v(xdut.seq_rst_n) v(clk)",
             ".endc"]
     write("standby", "* standby: power-down current from a settled operating point, clock running and held, then a wake-up read", body, schedule)
 

@@ -151,7 +151,14 @@ def describe(read):
     return f"line {row.line} ({row.kind} at {row.sae_ns:g} ns, expecting {row.expected}): {state}"
 
 
-def wake(bench, rows):
+def split_at(bench, read):
+    """BL minus BLB at SAE in mV, positive in the direction of the expected bit."""
+    at = read.sae if read.sae is not None else read.row.sae_ns * 1e-9
+    split = value_at(bench.time, bench.differential(), at) * 1e3
+    return split if read.row.expected == 1 else -split
+
+
+def wake(bench, rows, splits=False):
     """Print errors, reads and the wake-up time from PD release to the first read's DOUT edge."""
     firsts = [row for row in rows if row.kind == "first"]
     if len(firsts) != 1:
@@ -182,6 +189,15 @@ def wake(bench, rows):
     print(f"reads = {len(reads)}")
     print(f"errors = {errors}")
     print(f"wake_ns = {wake_ns:.4f}")
+
+    # Compare the split of the first read with a settled read of the same bit
+    if splits:
+        index = reads.index(first)
+        settled = next((read for read in reads[index + 1:] if read.row.expected == first.row.expected), None)
+        if settled is None:
+            raise ScheduleError("no read after the first expects the same bit, so no settled split to compare")
+        print(f"split_first_mv = {split_at(bench, first):.3f}")
+        print(f"split_settled_mv = {split_at(bench, settled):.3f}")
     for note in notes:
         print(note)
 
@@ -269,6 +285,8 @@ def parse(argv):
     parser.add_argument("raw", help="raw file of the run (relative paths are tried in $SIGNOFF_DIR first)")
     parser.add_argument("schedule", help="CSV with sae_ns,expected,kind (located like the raw file)")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in volts (default $SIGNOFF_VDD)")
+    parser.add_argument("--splits", action="store_true",
+                        help="wake mode: also print the split at SAE of the first read and of a settled read")
     for key, name in VECTORS.items():
         parser.add_argument(f"--{key.replace('_', '-')}", dest=key, default=name, help=f"vector (default {name})")
     return parser.parse_args(argv)
@@ -281,10 +299,12 @@ def main(argv=None):
     waves = raw.read(_locate(options.raw))
     needed = ("sae", "pd", "dout", "lat_p", "lat_n") if options.mode == "wake" else \
         ("sae", "bl", "blb", "dout", "lat_p", "lat_n")
+    if options.mode == "wake" and options.splits:
+        needed += ("bl", "blb")
     bench = Bench(waves, {key: getattr(options, key) for key in needed}, vdd)
     print(f"judging {len(rows)} reads of {options.raw} at VDD {vdd} V", file=sys.stderr)
     if options.mode == "wake":
-        wake(bench, rows)
+        wake(bench, rows, options.splits)
     else:
         delay(bench, rows)
     return 0

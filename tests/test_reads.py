@@ -29,6 +29,22 @@ def test_wake_counts_two_wrong_reads(module, parse_figures, wake_raw, cases):
     assert "not above 0.9 VDD" in result.stderr
 
 
+def test_wake_splits(module, parse_figures, wake_raw, cases):
+    print("split at SAE of the first read (60 mV) and of the next read of the same bit (80 mV)")
+    result = module("reads", "wake", wake_raw, cases / "reads_wake.csv", "--vdd", "1.8", "--splits")
+    assert result.returncode == 0
+    figures = parse_figures(result.stdout)
+    assert figures["split_first_mv"] == pytest.approx([60.0], abs=0.05)
+    assert figures["split_settled_mv"] == pytest.approx([80.0], abs=0.05)
+
+
+def test_wake_splits_need_the_pair(module, wake_raw, cases):
+    print("a bitline vector missing from the raw file must fail")
+    result = module("reads", "wake", wake_raw, cases / "reads_wake.csv", "--vdd", "1.8", "--splits",
+                    "--blb", "v(nothere)")
+    assert result.returncode != 0
+
+
 def test_wake_with_a_wrong_first_read_fails(module, parse_figures, wake_raw, cases):
     print("the first read after the wake makes no decision and another read has no SAE edge")
     result = module("reads", "wake", wake_raw, cases / "reads_wake_wrong_first.csv", "--vdd", "1.8")
