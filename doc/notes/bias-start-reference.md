@@ -10,6 +10,6 @@ Three start-up aids were simulated, each recorded here with its figures:
 2. The switch as pfet_01v8_hvt 4 um wide, without other aid. The tail rose early and every read passed, but the tail was 18 to 92% high at 4.5 ns (bias_start).
 3. The hvt switch with a replica of the diode stack on the pin for a pulse self-timed from PD's fall (2.5 to 3.8 ns). The tail is 0.4 to 54% from its settled value at 4.5 ns, low at the cold corners at 1.62 V, where the replica still shares the pin, and high at 1.98 V. This is the design that is built.
 
-The floor is set by the bench reference itself. Its output mirror leaves triode at the release, and the charge that its own gate node gives up makes it deliver 10 to 30% more than 10 uA for several nanoseconds: bias_start prints iref_error_pct of up to 29% at 4.5 ns. In scratch decks of sa_bias and the schematic preamplifier alone (ngspice, outside signoff), an ideal source that held the pin at its settled voltage for 1 to 3 ns after the release still left the tail 2 to 12% high at 4.5 ns, once the reference took over. An aid inside the macro can remove the pin's own charge, but not the reference's excess.
+The floor is set by the bench reference itself. Its output mirror leaves triode at the release, and the charge that its own gate node gives up makes its output differ from its settled value for several nanoseconds: bias_start prints iref_error_pct of 0.7 to 29% at 4.5 ns, largest at 1.98 V and at ss_cold. In scratch decks of sa_bias and the schematic preamplifier alone (ngspice, outside signoff), an ideal source that held the pin at its settled voltage for 1 to 3 ns after the release still left the tail 2 to 12% high at 4.5 ns, once the reference took over. An aid inside the macro can remove the pin's own charge, but not the reference's excess.
 
-The reads of the release cycle hold every row with the built design: in signoff sim on 2026-12-25 the delay bench's splits at SAE stay within 58 to 62 mV at every corner, the systematic offset is -0.82 to 0.27 mV, and kickback is at most 5.8 mV.
+The reads of the release cycle hold every row with the built design. The figures are in the README's table, from the CI run named there.
