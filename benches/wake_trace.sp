@@ -1,5 +1,5 @@
-* wake_trace: release from the settled power-down state, then a 60 mV read of each polarity
-* Written for the datasheet's wake-up waveform on the cycle plan of benches/make_decks.py, which does not generate it.
+* wake_trace: a read in the release cycle, then the bias settling
+* Hand-written on the cycle plan of benches/make_decks.py, which does not generate this deck.
 
 .include $ROOT/spice/ragsensewake.spice
 .include $ROOT/benches/sram_cell.spice
@@ -40,11 +40,13 @@ xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 .ic v(xcol.xrow15.q)=0 v(xcol.xrow15.qb)={vdd}
 
 * control pins through 100 Ohm
-vpd pd_src 0 pwl(0.000n {vdd} 10.200n {vdd} 10.280n 0)
+* PD falls 1.0 ns after E0 (10 ns), at the end of the launch window. The two reads are followed by
+* precharge-only cycles, so that the bias has settled at the end of the trace.
+vpd pd_src 0 pwl(0.000n {vdd} 11.000n {vdd} 11.080n 0)
 rpd pd_src pd 100
-vpch pch_src 0 pwl(0.000n 0 20.050n 0 20.130n {vdd} 22.000n {vdd} 22.080n 0 30.050n 0 30.130n {vdd} 32.000n {vdd} 32.080n 0)
+vpch pch_src 0 pwl(0.000n 0 10.050n 0 10.130n {vdd} 12.000n {vdd} 12.080n 0 20.050n 0 20.130n {vdd} 22.000n {vdd} 22.080n 0 30.050n 0 30.130n {vdd} 32.000n {vdd} 32.080n 0 40.050n 0 40.130n {vdd} 42.000n {vdd} 42.080n 0 50.050n 0 50.130n {vdd} 52.000n {vdd} 52.080n 0)
 rpch pch_src pch 100
-vsae sae_src 0 pwl(0.000n 0 26.000n 0 26.080n {vdd} 29.500n {vdd} 29.580n 0 36.000n 0 36.080n {vdd} 39.500n {vdd} 39.580n 0)
+vsae sae_src 0 pwl(0.000n 0 16.000n 0 16.080n {vdd} 19.500n {vdd} 19.580n 0 26.000n 0 26.080n {vdd} 29.500n {vdd} 29.580n 0)
 rsae sae_src sae 100
 vclk clk_src 0 pulse(0 {vdd} 0 80p 80p 4.92n 10n)
 rclk clk_src clk 100
@@ -83,14 +85,14 @@ xwl14 wl_in14 wl14 vbench 0 wl_driver
 vwl15 wl_in15 0 0
 xwl15 wl_in15 wl15 vbench 0 wl_driver
 
-* split drivers, opened 1 ns before SAE: BLB low for the first read, BL low for the second
-vsplit_en split_en_src 0 pwl(0.000n 0 22.500n 0 22.580n {vdd} 25.000n {vdd} 25.080n 0 32.500n 0 32.580n {vdd} 35.000n {vdd} 35.080n 0)
+* split drivers, opened 1 ns before SAE, BLB low for the read of a 1 and BL low for the read of a 0
+vsplit_en split_en_src 0 pwl(0.000n 0 12.500n 0 12.580n {vdd} 15.000n {vdd} 15.080n 0 22.500n 0 22.580n {vdd} 25.000n {vdd} 25.080n 0)
 rsplit_en split_en_src split_en 100
-vsplit_en_b split_en_b_src 0 pwl(0.000n {vdd} 22.500n {vdd} 22.580n 0 25.000n 0 25.080n {vdd} 32.500n {vdd} 32.580n 0 35.000n 0 35.080n {vdd})
+vsplit_en_b split_en_b_src 0 pwl(0.000n {vdd} 12.500n {vdd} 12.580n 0 15.000n 0 15.080n {vdd} 22.500n {vdd} 22.580n 0 25.000n 0 25.080n {vdd})
 rsplit_en_b split_en_b_src split_en_b 100
-vhigh high_src 0 pwl(0.000n {vdd} 30.500n {vdd} 30.580n {vdd-split})
+vhigh high_src 0 pwl(0.000n {vdd} 20.500n {vdd} 20.580n {vdd-split})
 rhigh high_src high 100
-vlow low_src 0 pwl(0.000n {vdd} 20.500n {vdd} 20.580n {vdd-split} 30.500n {vdd-split} 30.580n {vdd})
+vlow low_src 0 pwl(0.000n {vdd} 10.500n {vdd} 10.580n {vdd-split} 20.500n {vdd-split} 20.580n {vdd})
 rlow low_src low 100
 xsplit bl blb high low split_en split_en_b vbench 0 split_driver
 vwe we 0 0
@@ -103,8 +105,8 @@ cdout dout 0 10f
 cready ready 0 5f
 
 .control
-save v(clk) v(pd) v(xdut.vdds) v(xdut.seq_rst_n) v(ready) v(sae) v(xdut.xana.pch_n) v(bl) v(blb) v(xdut.xana.latp) v(xdut.xana.latn) v(dout)
-tran 10p 42n
-write wake_trace.raw v(clk) v(pd) v(xdut.vdds) v(xdut.seq_rst_n) v(ready) v(sae) v(xdut.xana.pch_n) v(bl) v(blb) v(xdut.xana.latp) v(xdut.xana.latn) v(dout)
+save v(clk) v(pd) v(vdd) v(xdut.vdds) v(xdut.seq_rst_n) v(ready) v(sae) v(xdut.xana.pch_n) v(bl) v(blb) v(xdut.xana.latp) v(xdut.xana.latn) v(dout) v(xdut.xana.vbn) v(xdut.xana.vbc) v(xdut.xana.xcore.pre_p) v(xdut.xana.xcore.pre_n)
+tran 10p 60n
+write wake_trace.raw v(clk) v(pd) v(vdd) v(xdut.vdds) v(xdut.seq_rst_n) v(ready) v(sae) v(xdut.xana.pch_n) v(bl) v(blb) v(xdut.xana.latp) v(xdut.xana.latn) v(dout) v(xdut.xana.vbn) v(xdut.xana.vbc) v(xdut.xana.xcore.pre_p) v(xdut.xana.xcore.pre_n)
 .endc
 .end
