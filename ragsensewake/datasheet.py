@@ -29,6 +29,8 @@ REMEDY = "make test"
 GENERATOR = "python3 -m ragsensewake.datasheet (make datasheet)"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 FAILING_NS = 1000.0
+TAIL_BUDGET = 4.5e-9
+TAIL_SETTLED = (5e-9, 1e-9)
 
 SPLITS_MV = (10, 20, 40, 60, 100, 200)
 SPLIT_CORNERS = (("tt", 27), ("ss_cold", 85), ("ff_hot", 85))
@@ -341,6 +343,34 @@ def preamp_noise(raw_path, log_path, spot=1e6):
         "noisy_loads": sum(power > 0 for power in loads.values()),
         **{f"{group}_pct": power / total ** 2 * 100 for group, power in groups.items()},
     }
+
+
+# Tail current after the release
+
+WAKE_VECTORS = ("v(vdd)", "v(pd)", "v(xdut.xana.xcore.pre_p)", "v(xdut.xana.xcore.pre_n)")
+
+
+def tail_error(waves, after=TAIL_BUDGET, settled=TAIL_SETTLED):
+    """Times, the tail current's difference in % from its value at the end of the trace, PD's fall, and the
+    difference at after past PD's fall, with the tail seen as the drop across the preamplifier's loads."""
+    t = raw.vector(waves, "time")
+    vdd, pd, pre_p, pre_n = (raw.vector(waves, name) for name in WAKE_VECTORS)
+    drop = 2 * vdd - pre_p - pre_n
+
+    # Average the drop near the end of the trace
+    start, stop = t[-1] - settled[0], t[-1] - settled[1]
+    times, values = window(t, drop, start, stop)
+    final = float(np.trapezoid(values, times) / (stop - start))
+    if not final > 0:
+        raise MeasureError(f"the loads drop {final * 1e3:.3f} mV at the end of the trace, so no tail current flows")
+
+    # Read the difference at the budget's time
+    release = crossing(t, pd, float(np.mean(vdd)) / 2, "fall")
+    if release + after > start:
+        raise MeasureError(f"PD falls at {release * 1e9:.3f} ns, too late to read the tail {after * 1e9:g} ns "
+                           f"later and before the settled window from {start * 1e9:.3f} ns")
+    percent = 100 * (drop / final - 1)
+    return t, percent, release, value_at(t, percent, release + after)
 
 
 # Sign-off run folder
@@ -715,6 +745,7 @@ def _load_sweeps(out):
     figures = printed(folder / "post.log")
     sweeps["wake_ns"] = one(figures, "wake_ns", folder / "post.log")
     sweeps["wake_errors"] = one(figures, "errors", folder / "post.log")
+    _, _, _, sweeps["tail_error_pct"] = tail_error(sweeps["wake"])
 
     folder = run_folder(out, "standby_breakdown", "standby_breakdown")
     figures = printed(folder / "run.log")
@@ -812,28 +843,44 @@ def plot_offset(offsets, mean, sigma, path):
 
 
 WAKE_PANELS = (
-    ("PD, CLK, VDDS", (("v(pd)", "PD"), ("v(clk)", "CLK"), ("v(xdut.vdds)", "VDDS"))),
-    ("READY, PCH_N, SAE", (("v(ready)", "READY"), ("v(xdut.xana.pch_n)", "PCH_N"), ("v(sae)", "SAE"))),
-    ("StrongARM", (("v(xdut.xana.latp)", "LATP"), ("v(xdut.xana.latn)", "LATN"))),
-    ("DOUT", (("v(dout)", "DOUT"),)),
+    (("v(clk)", "CLK"), ("v(pd)", "PD"), ("v(xdut.vdds)", "VDDS"), ("v(xdut.seq_rst_n)", "SEQ_RST_N")),
+    (("v(ready)", "READY"), ("v(sae)", "SAE"), ("v(dout)", "DOUT")),
+    (("v(bl)", "BL"), ("v(blb)", "BLB")),
+    (("v(xdut.xana.vbn)", "VBN"), ("v(xdut.xana.vbc)", "VBC")),
 )
+TAIL_RANGE_PCT = 25
 
 
-def plot_wake(waves, path, start=8e-9, stop=42e-9):
+def plot_wake(waves, path, start=8e-9):
     plt = pyplot()
     t = raw.vector(waves, "time")
-    shown = (t >= start) & (t <= stop)
-    figure, panels = plt.subplots(len(WAKE_PANELS), 1, figsize=(6.4, 5.2), sharex=True)
-    for axes, (title, traces) in zip(panels, WAKE_PANELS):
+    shown = t >= start
+    figure, panels = plt.subplots(len(WAKE_PANELS) + 1, 1, figsize=(6.4, 7.0), sharex=True)
+    for axes, traces in zip(panels, WAKE_PANELS):
         for index, (name, label) in enumerate(traces):
             style = {"linewidth": 0.6, "color": "grey"} if label == "CLK" else {"linewidth": 1.0, "color": f"C{index}"}
             axes.plot(t[shown] * 1e9, raw.vector(waves, name)[shown], label=label, **style)
         axes.set_ylabel("V")
         axes.legend(fontsize=6, loc="center right")
 
+    # Draw the tail current from the release on, with SAE's pulses shaded
+    times, percent, release, at_budget = tail_error(waves)
+    axes = panels[-1]
+    after = times >= release
+    axes.plot(times[after] * 1e9, percent[after], color="C0", linewidth=1.0, label="tail current")
+    axes.axhspan(-2, 2, color="C2", alpha=0.2, label="within 2%")
+    vdd = float(np.mean(raw.vector(waves, "v(vdd)")))
+    sae = raw.vector(waves, "v(sae)")
+    for index, rise in enumerate(crossings(t, sae, vdd / 2, "rise")):
+        fall = crossing(t, sae, vdd / 2, "fall", after=rise)
+        axes.axvspan(rise * 1e9, fall * 1e9, color="grey", alpha=0.2, label=None if index else "SAE high")
+    axes.plot([(release + TAIL_BUDGET) * 1e9], [at_budget], "ko", markersize=3,
+              label=f"{at_budget:+.1f}% at {TAIL_BUDGET * 1e9:g} ns")
+    axes.set_ylim(-TAIL_RANGE_PCT, TAIL_RANGE_PCT)
+    axes.set_ylabel("Tail error (%)")
+    axes.legend(fontsize=6, loc="upper right")
+
     # Mark the release and the first read's data
-    vdd = float(np.max(raw.vector(waves, "v(pd)")))
-    release = crossing(t, raw.vector(waves, "v(pd)"), vdd / 2, "fall")
     data = crossing(t, raw.vector(waves, "v(dout)"), vdd / 2, "rise", after=release)
     for axes in panels:
         for time in (release, data):

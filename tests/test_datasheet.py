@@ -10,8 +10,10 @@ import pytest
 from ragsensewake import datasheet
 from ragsensewake.datasheet import (DatasheetError, capacitance, corner_delays, instantiates, noise_contributions,
                                     noise_groups, noise_rms, pending_reason, preamp_noise, printed, read_pending,
-                                    read_table, read_values, sample_offsets, statistics, step_windows, worst)
+                                    read_table, read_values, sample_offsets, statistics, step_windows, tail_error,
+                                    worst)
 from ragsensewake.measure import MeasureError
+from ragsensewake.raw import RawFileError
 
 BOLTZMANN = 1.380649e-23
 
@@ -276,6 +278,40 @@ def test_noise_groups():
                ("mos", "xcore.x3", "sky130_fd_pr__nfet_01v8"): 1.0, ("mos", "xbias.xref", "sky130_fd_pr__nfet_01v8"): 2.0,
                ("res", "rpd", "res"): 1.0}
     assert noise_groups(devices) == {"loads": 9.0, "pair": 16.0, "core": 1.0, "bias": 4.0, "other": 1.0}
+
+
+# Tail current after the release
+
+def release_trace(vdd=1.8, release=11.04e-9, stop=60e-9, step=10e-12):
+    """PD falls at release, and the loads' drop falls from 10% above 0.5 V to 0.5 V over 20 ns."""
+    t = np.arange(0, stop + step / 2, step)
+    pd = np.clip((11.08e-9 - t) / 80e-12, 0, 1) * vdd
+    excess = np.clip(1 - (t - release) / 20e-9, 0, 1) * np.where(t >= release, 0.05, -0.5)
+    pre = vdd - (0.5 + excess) / 2
+    return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(pd)": pd,
+            "v(xdut.xana.xcore.pre_p)": pre, "v(xdut.xana.xcore.pre_n)": pre.copy()}
+
+
+def test_tail_error_known_answer():
+    print("drop 10% high at the release, falling linearly to 0.5 V over 20 ns, so 7.75% at 4.5 ns")
+    times, percent, release, at_budget = tail_error(release_trace())
+    assert release == pytest.approx(11.04e-9, abs=1e-13)
+    assert at_budget == pytest.approx(7.75, abs=1e-6)
+    assert percent[-1] == pytest.approx(0.0, abs=1e-9)
+    assert len(times) == len(percent)
+
+
+def test_tail_error_missing_vector_fails():
+    waves = release_trace()
+    del waves["v(xdut.xana.xcore.pre_n)"]
+    with pytest.raises(RawFileError, match="pre_n"):
+        tail_error(waves)
+
+
+def test_tail_error_short_trace_fails():
+    print("a trace that ends 8 ns after the release leaves no settled window after the 4.5 ns point")
+    with pytest.raises(MeasureError, match="too late"):
+        tail_error(release_trace(stop=19e-9))
 
 
 # Run files
