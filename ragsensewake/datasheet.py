@@ -635,6 +635,44 @@ def corner_delays(values, row="sense_delay"):
     return delays
 
 
+def bias_start(run, config):
+    """{(corner, vdd): (tail error, reference error)} in % of the bias_start row, from the run's values
+    and each point's log."""
+    entry = next((entry for entry in config["spec"] if entry["name"] == "bias_start"), None)
+    if entry is None:
+        raise DatasheetError("the configuration has no bias_start row")
+    expected = {(corner["name"], float(vdd)) for corner in config["corner"] for vdd in entry["at"]["vdd"]}
+
+    # Take the tail errors as the run judged them
+    values = run.folder / "ragsensewake" / "spec" / "values.csv"
+    tails = {}
+    for name, where, value, _, _ in run.values["ragsensewake"]:
+        if name != "bias_start":
+            continue
+        match = re.fullmatch(r"(\w+) vdd=(\d+(?:\.\d+)?)", where)
+        if not match:
+            raise DatasheetError(f"{values}: bias_start where {where!r} is not 'CORNER vdd=V'")
+        tails[(match.group(1), float(match.group(2)))] = value
+    if not tails:
+        raise DatasheetError(f"{values}: no bias_start values, so the run predates the row; `{REMEDY}` makes the run")
+    if set(tails) != expected:
+        def points(keys):
+            return ", ".join(f"{corner} {vdd:g} V" for corner, vdd in sorted(keys)) or "none"
+        raise DatasheetError(f"{values}: bias_start has {len(tails)} points where the configuration asks for "
+                             f"{len(expected)} (missing {points(expected - set(tails))}, "
+                             f"extra {points(set(tails) - expected)})")
+
+    # Read the reference errors from each point's log
+    figures = {}
+    for (corner, vdd), tail in tails.items():
+        log = run.folder / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+        logged = printed(log)
+        if not math.isclose(one(logged, "tail_error_pct", log), tail, rel_tol=1e-6):
+            raise DatasheetError(f"{log}: tail_error_pct differs from the run's value of {tail:g}")
+        figures[(corner, vdd)] = (tail, one(logged, "iref_error_pct", log))
+    return figures
+
+
 # Sweeps
 
 def commit():
@@ -1015,6 +1053,7 @@ def write(run, sweeps, doc, readme=None):
     except DatasheetError as error:
         raise DatasheetError(f"{error}; `{REMEDY}` makes the run") from None
     mean, sigma = statistics(list(offsets.values()))
+    starts = bias_start(run, macro)
 
     # Draw the plots
     plot_split(sweeps, doc / "datasheet_delay_split.png", delay_row.high)
@@ -1024,7 +1063,7 @@ def write(run, sweeps, doc, readme=None):
     plot_standby(sweeps["standby"], doc / "datasheet_standby.png")
     plot_noise(sweeps["noise_waves"], doc / "datasheet_noise.png")
 
-    text = markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
+    text = markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, starts,
                     Path(os.path.relpath(layout, doc)))
     (doc / "datasheet.md").write_text(text)
     print(f"datasheet: wrote {doc / 'datasheet.md'}", file=sys.stderr)
@@ -1032,7 +1071,7 @@ def write(run, sweeps, doc, readme=None):
         write_readme_table(found, Path(readme))
 
 
-def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, layout):
+def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, starts, layout):
     manifest = sweeps["manifest"]
     by_name = {row.name: row for row in found if row.config == "ragsensewake"}
     ours = f"the datasheet's own `signoff sim` runs of {manifest['commit']} on {manifest['started']}"
@@ -1142,6 +1181,30 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         + f"Across the corners the wake-up is {figure_of('wake_up')} at worst ({run.label}).")
     add("")
     add("![Wake-up waveform](datasheet_wake.png)")
+    add("")
+
+    add("### Bias start-up")
+    add("")
+    row = by_name["bias_start"]
+    supplies = sorted({vdd for _, vdd in starts})
+    within = sum(tail <= row.high for tail, _ in starts.values())
+    add(f"When PD falls, the IREF pin, which rested at VDD while it was open, empties its charge onto VBC. For "
+        f"the first 2.5 to 4 ns a start-up clamp in sa_bias, a replica of the diode stack, shares the pin and "
+        f"takes part of that charge away. The bias_start bench releases PD 1.0 ns after E0, only precharges "
+        f"after that, and compares two currents {TAIL_BUDGET * 1e9:g} ns after PD's fall with their values at "
+        f"the end of the run: the tail current, seen at the loads, and the bench reference's own output. The "
+        f"stretch row bias_start asks for the tail within {number(row.high)}% at every corner at "
+        f"{' and '.join(f'{vdd:g} V' for vdd in supplies)}, and it is within that at {within} of the "
+        f"{len(starts)} points (extracted, {run.label}).")
+    add("")
+    header = ("Corner", *(f"Tail at {vdd:g} V (%)" for vdd in supplies),
+              *(f"Reference at {vdd:g} V (%)" for vdd in supplies))
+    add(table(header, [(corner, *(f"{starts[(corner, vdd)][0]:.1f}" for vdd in supplies),
+                        *(f"{starts[(corner, vdd)][1]:.1f}" for vdd in supplies)) for corner in corners]))
+    add("")
+    add("Each figure is the size of the difference, whichever its sign. The reference figure is the current "
+        "that enters IREF from the bench reference, its 50 fF pin included. The tail mirrors that current, so "
+        "where it is off, the tail's difference is not the macro's alone.")
     add("")
 
     add("### Power-down current")

@@ -314,6 +314,46 @@ def test_tail_error_short_trace_fails():
         tail_error(release_trace(stop=19e-9))
 
 
+# Bias start-up figures of a run
+
+BIAS_CONFIG = {"spec": [{"name": "bias_start", "at": {"vdd": [1.62, 1.98]}}],
+               "corner": [{"name": "tt"}, {"name": "ss_cold"}]}
+BIAS_POINTS = {("tt", 1.62): (12.75, 1.21), ("tt", 1.98): (23.96, 22.1),
+               ("ss_cold", 1.62): (54.34, 29.05), ("ss_cold", 1.98): (3.844, 13.83)}
+
+
+def bias_run(folder, points=BIAS_POINTS):
+    """A run folder with the bias_start row's values and one log a point."""
+    run = datasheet.Run(folder, "a test run")
+    run.values["ragsensewake"] = [("read", "tt", 0.0, "bits", "schematic")]
+    for (corner, vdd), (tail, reference) in points.items():
+        run.values["ragsensewake"].append(("bias_start", f"{corner} vdd={vdd:g}", tail, "%", "schematic"))
+        log = folder / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"vbn_early           =  7.7e-01\ntail_error_pct = {tail}\niref_error_pct = {reference}\n")
+    return run
+
+
+def test_bias_start_figures(tmp_path):
+    print("tail errors from the values, reference errors from each point's log, two corners at two supplies")
+    assert datasheet.bias_start(bias_run(tmp_path), BIAS_CONFIG) == BIAS_POINTS
+
+
+def test_bias_start_missing_from_the_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no bias_start values"):
+        datasheet.bias_start(bias_run(tmp_path, {}), BIAS_CONFIG)
+    points = {key: value for key, value in BIAS_POINTS.items() if key != ("ss_cold", 1.98)}
+    with pytest.raises(DatasheetError, match="ss_cold 1.98 V"):
+        datasheet.bias_start(bias_run(tmp_path / "three", points), BIAS_CONFIG)
+
+
+def test_bias_start_missing_log_fails(tmp_path):
+    run = bias_run(tmp_path)
+    (tmp_path / "ragsensewake" / "spec" / "bias_start" / "tt_vdd_1.62" / "run.log").unlink()
+    with pytest.raises(DatasheetError, match="no such log"):
+        datasheet.bias_start(run, BIAS_CONFIG)
+
+
 # Run files
 
 def test_read_table(cases):
