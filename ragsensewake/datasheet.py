@@ -64,7 +64,8 @@ PORTS = {
     "PCH": ("input", "Precharge request, active high"),
     "SAE": ("input", "Sense enable, active high"),
     "DOUT": ("output", "Read data, high when BL is above BLB, held between reads, low in power-down"),
-    "READY": ("output", "High once reads are allowed, held low while PD is high"),
+    "READY": ("output", "Rises at the falling CLK edge of the release cycle, low while PD is high. Reads do not "
+                        "wait for it"),
 }
 
 
@@ -1106,10 +1107,10 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         "simulated from their schematics with estimated wire loads.")
     add("")
     add("In power-down (PD high) the bias gates sit at VSS, IREF is opened, the preamplifier's footer and "
-        "the precharge are off, and the wake-up sequencer's rail (VDDS) is switched off. When PD falls, the "
-        "sequencer holds precharge until the first rising CLK edge and then raises READY. You start the first "
-        "read on that edge without waiting for READY. A read cycle runs from a rising CLK edge with PCH from 0 "
-        "to 2 ns and SAE from 6.0 to 9.5 ns, and the split must be on the bitlines when SAE rises.")
+        "the precharge are off, and the wake-up sequencer's rail (VDDS) is switched off. A read cycle runs from "
+        "a rising CLK edge with PCH from 0 to 2 ns and SAE from 6.0 to 9.5 ns, and the split must be on the "
+        "bitlines when SAE rises. The cycle in which PD falls can already read, without waiting for READY "
+        "(see Wake-up).")
     add("")
     add("Every bench that contains sa_core simulates it from its extracted layout (Magic, capacitance only), "
         "so a figure marked extracted below comes from the drawn core with schematic blocks around it. "
@@ -1173,12 +1174,25 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
 
     add("### Wake-up")
     add("")
-    add(f"The waveform below starts from the settled power-down state at tt, releases PD at 10.2 ns and "
-        f"reads a 60 mV split of each polarity at the next two rising CLK edges (the wake_trace bench, "
-        f"sequencer as kit cells on VDDS, extracted, {ours}). DOUT of the first read is valid "
-        f"{sweeps['wake_ns']:.2f} ns after the release, and "
+    add("The first read after a power-down is the read of the release cycle, whose rising CLK edge (E0) "
+        "launches PD's fall 0.1 to 1.0 ns later. PCH precharges the pair from 0 to 2 ns, the split builds from "
+        "2.5 ns, and SAE rises at 6.0 ns of that same cycle. The latch clock follows SAE once the sequencer's "
+        "reset is released (SEQ_RST_N), never waiting for READY. READY rises at the falling CLK edge of the "
+        "release cycle and is budgeted to reach the pin before E1. It only tells your controller that the "
+        "macro is awake, and you can start the first read at E0 or at any later edge.")
+    add("")
+    add(f"The waveform below starts from the settled power-down state at tt, releases PD 1.0 ns after E0, "
+        f"reads a 60 mV split of a 1 in the release cycle and of a 0 in the next cycle, and then only "
+        f"precharges, so that the bias settles (the wake_trace bench, sequencer as kit cells on VDDS, "
+        f"extracted, {ours}). DOUT of the first read is valid {sweeps['wake_ns']:.2f} ns after the release, and "
         + ("both reads were correct. " if sweeps["wake_errors"] == 0 else f"{sweeps['wake_errors']:.0f} reads were wrong. ")
         + f"Across the corners the wake-up is {figure_of('wake_up')} at worst ({run.label}).")
+    add("")
+    add(f"The lowest panel shows the preamplifier's tail current against its value at the end of the trace, "
+        f"seen as the drop across the loads (2 VDD - PRE_P - PRE_N). {TAIL_BUDGET * 1e9:g} ns after PD's fall "
+        f"it is {sweeps['tail_error_pct']:+.1f}% from that value, against a budget of "
+        f"{number(by_name['bias_start'].high)}%. While SAE is high the StrongARM draws on the "
+        f"preamplifier's outputs, so the drop does not show the tail current there.")
     add("")
     add("![Wake-up waveform](datasheet_wake.png)")
     add("")
@@ -1328,6 +1342,8 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         "- Mismatch samples run at tt for the offset sigma and at the five corners of the specification for "
         "mismatch_read. The split sweep, the wake-up waveform, the input capacitance and the noise run with "
         "no mismatch sample, at the corners named.",
+        f"- The tail current of the wake-up trace is read at tt alone, with the split on the pair. The bias_start "
+        f"bench reads it at every corner and at both supply ends, with the pair precharged.",
         "- The energy per read runs at tt alone, and the power-down current at ff_hot alone, as their rows say.",
     ]
     out.extend(lines)
