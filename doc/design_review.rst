@@ -5,7 +5,8 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
 with the first cut, whose benches were run at four crossings of the specification's ranges. The table
 keeps each finding with its failing case, its severity, what the design does about it, and the test or
 run that covers it. Cases S1 to S4 come from the second reading, and L1 to L9 from the review of the
-first cut. Where a run is named, its figures are in the README's table of results, in doc/datasheet.md or in
+first cut. Cases L10 to L17, in their own table below, come from the review of the plan beyond the
+specification. Where a run is named, its figures are in the README's table of results, in doc/datasheet.md or in
 doc/crossings.md.
 
 .. list-table::
@@ -212,3 +213,104 @@ doc/crossings.md.
        corner ff_hot_high_rc of the macro's configuration, so every row runs there.
      - kickback at ff_hot_high_rc on the extracted core in the ``signoff run`` of the macro's configuration;
        the crossings run before and after the layout (doc/crossings.md).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The macro with the drawn core was read once more as a design review: its netlists, layout,
+configurations, and waveforms of the delay bench at ss_cold 85 C and of VBN, VBC and the IREF pin after the
+release at tt, ss_cold and ff_hot, all on the extracted core. The plan's next steps, a read in the release
+cycle (the fast wake) and the whole macro drawn, were worked through with the specification by reading and
+hand estimates. The fast wake has since been built, and the table gives what the design now does. The
+whole macro drawn and the self-timed read come later, so the cases that wait for them say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L10
+     - A READY raised by a flip-flop on the falling CLK edge at 5.0 ns reaches sa_ctrl about 1.2 ns later,
+       after SAE at 6.0 ns. A latch clock gated by READY would fire the release-cycle read 0.4 to 0.6 ns
+       late, and the flow's setup slack would go negative.
+     - serious
+     - sa_ctrl gates the latch clock with SAE, PD and the sequencer's reset release (SEQ_RST_N), never
+       with READY. READY rises at the falling CLK edge of the release cycle, is budgeted to reach the pin
+       before E1, and only informs the controller. The bias's start-up clamp is timed from PD's fall
+       inside sa_bias, not by a clock edge.
+     - sense_delay and mismatch_read on the release-cycle read; logic_setup_slack, with ready timed to
+       reach sa_ctrl by 9 ns so that the pin follows before E1.
+   * - L11
+     - The bias budget did not add up. The tail follows VBN at about 1.2% a millivolt, and VBC's excess
+       through the 30 kOhm level shift (33 mV gives about 1.1 uA, or 11%), so VBN within 1% and VBC within
+       3% allow 8 to 11% of tail error, not 2%. A boost or a reservoir would add charge to a VBC that the
+       IREF pin's 26 to 45 fC already lift.
+     - serious
+     - The tail current itself is budgeted, within 2% of its settled value 4.5 ns after PD's fall at
+       1.62 and 1.98 V. The reference switch is a wider pfet_01v8_hvt (w=4), and a start-up clamp, a
+       replica of the diode stack, shares the IREF pin for the first 2.5 to 4 ns after PD's fall and
+       takes part of the pin's charge away. The 2% budget is not met. In ``signoff sim`` runs of
+       bias_start at the six corners on commit 707eaa4 (extracted core), the tail is within 2% only at
+       ff_hot, 1.62 V, and is 3.8 to 54% off elsewhere. At the same time the bench reference's own output
+       is 14 to 27% above its settled value at 1.98 V, and at 1.62 V it ranges from 29% below (ss_cold)
+       to 12% above (ff_hot).
+     - The stretch row bias_start, which gates nothing and is missed at most corners (the datasheet
+       tabulates it from the CI run named in the README); offset_sigma and offset_systematic on the
+       release-cycle read; the tail current in the datasheet's wake-up plot.
+   * - L12
+     - With PD released at 1.0 ns, the sequencer's reset can come free at 2.5 ns, and a precharge hold
+       released through the port buffers would keep the pull-ups on about 1.2 ns into the word line,
+       halving a word-line split. The split drivers of delay and offset force the pair anyway, and
+       full-swing reads in wake_read would hide it.
+     - serious
+     - The sequencer defaults to WAKE_CYCLES of 0, which holds no precharge, so PCH alone precharges the
+       release cycle. wake_read powers down right after its last write, releases PD at 1.0 ns and reads
+       with a word-line pulse sized for about 60 mV at the slowest corner.
+     - wake_read at every corner (rows read_typical and read).
+   * - L13
+     - Magic's full rules flag licon.8a six times inside the flow's three clkdlybuf4s15_1 port buffers,
+       so the macro's top can't pass DRC with that block. Its rail, named VDD, would also join the
+       macro's VDD in a flat LVS.
+     - serious
+     - The flow leaves out clkdlybuf4s15 cells and buffers the ports with buf_1, and the block's rail is
+       VDDS. Magic's full rules, run by hand on the flow's GDS, find 0 errors. The macro's own DRC comes
+       with the drawn macro.
+     - Magic's full rules on the flow's GDS, by hand (the README's Flow section); the macro's DRC and LVS,
+       with the drawn macro.
+   * - L14
+     - offset and model_check include the macro from their own decks and see a layout only for the cells
+       in their lists (L1). With sa_analog keyed only in the configuration, they would simulate an
+       unwired schematic of the analog top around the extracted core and print it as extracted. The
+       systematic row is where a drawn asymmetry would show (the output latch's load imbalance alone was
+       worth 13 mV).
+     - serious
+     - Not built yet, because the whole macro is drawn later. offset and model_check list their cells,
+       sa_core among them. The project test that fails when a command bench's deck instantiates a
+       layout-keyed cell that its list leaves out comes with the drawn macro.
+     - offset_systematic on the extracted core; the project test, with the drawn macro.
+   * - L15
+     - DOUT by 7.0 ns after the release needs a sense delay of about 1.1 ns with PD at 0.1 ns, which
+       leaves almost no margin, while the delay budget is 1.3 ns.
+     - minor
+     - DOUT is budgeted by 7.2 ns after the release (SAE 5.0 to 5.9 ns after it, plus the 1.3 ns delay
+       budget).
+     - wake_up_stretch.
+   * - L16
+     - The review judged that a pair with both lines at VSS after a long sleep can't arise, because the
+       off precharge pull-ups leak more than the cells' access devices, and that holding the pair low
+       would draw about 19 nA at ff_hot.
+     - minor
+     - The restore case is one line low, because PD is entered right after a write.
+     - wake_read, as in L12.
+   * - L17
+     - A replica bitline loaded with the column's 20 fF alone runs about 2.7 times fast against a main
+       line that also carries the macro's 34.5 fF of input capacitance, so a 100 mV design split lands near
+       37 mV.
+     - minor
+     - Not built. The replica bitline belongs to the self-timed read, which is later work, and its line
+       is to carry the macro's read-state input capacitance and the multiplexer's.
+     - The split at SAE of the self-timed read, when it is built.
