@@ -354,6 +354,14 @@ def test_bias_start_missing_log_fails(tmp_path):
         datasheet.bias_start(run, BIAS_CONFIG)
 
 
+def test_stale_sweeps():
+    print("sweeps of the writing commit, of an older one, and of a tree with uncommitted changes")
+    assert datasheet.stale_sweeps("commit abc1234", "commit abc1234") == ""
+    assert "stale" in datasheet.stale_sweeps("commit abc1234", "commit def5678")
+    assert "no commit reproduces" in datasheet.stale_sweeps("commit abc1234 with uncommitted changes",
+                                                            "commit abc1234 with uncommitted changes")
+
+
 # Run files
 
 def test_read_table(cases):
