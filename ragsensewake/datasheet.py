@@ -29,6 +29,8 @@ REMEDY = "make test"
 GENERATOR = "python3 -m ragsensewake.datasheet (make datasheet)"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 FAILING_NS = 1000.0
+TAIL_BUDGET = 4.5e-9
+TAIL_SETTLED = (5e-9, 1e-9)
 
 SPLITS_MV = (10, 20, 40, 60, 100, 200)
 SPLIT_CORNERS = (("tt", 27), ("ss_cold", 85), ("ff_hot", 85))
@@ -62,7 +64,8 @@ PORTS = {
     "PCH": ("input", "Precharge request, active high"),
     "SAE": ("input", "Sense enable, active high"),
     "DOUT": ("output", "Read data, high when BL is above BLB, held between reads, low in power-down"),
-    "READY": ("output", "High once reads are allowed, held low while PD is high"),
+    "READY": ("output", "Rises at the falling CLK edge of the release cycle, low while PD is high. Reads do not "
+                        "wait for it"),
 }
 
 
@@ -343,6 +346,34 @@ def preamp_noise(raw_path, log_path, spot=1e6):
     }
 
 
+# Tail current after the release
+
+WAKE_VECTORS = ("v(vdd)", "v(pd)", "v(xdut.xana.xcore.pre_p)", "v(xdut.xana.xcore.pre_n)")
+
+
+def tail_error(waves, after=TAIL_BUDGET, settled=TAIL_SETTLED):
+    """Times, the tail current's difference in % from its value at the end of the trace, PD's fall, and the
+    difference at after past PD's fall, with the tail seen as the drop across the preamplifier's loads."""
+    t = raw.vector(waves, "time")
+    vdd, pd, pre_p, pre_n = (raw.vector(waves, name) for name in WAKE_VECTORS)
+    drop = 2 * vdd - pre_p - pre_n
+
+    # Average the drop near the end of the trace
+    start, stop = t[-1] - settled[0], t[-1] - settled[1]
+    times, values = window(t, drop, start, stop)
+    final = float(np.trapezoid(values, times) / (stop - start))
+    if not final > 0:
+        raise MeasureError(f"the loads drop {final * 1e3:.3f} mV at the end of the trace, so no tail current flows")
+
+    # Read the difference at the budget's time
+    release = crossing(t, pd, float(np.mean(vdd)) / 2, "fall")
+    if release + after > start:
+        raise MeasureError(f"PD falls at {release * 1e9:.3f} ns, too late to read the tail {after * 1e9:g} ns "
+                           f"later and before the settled window from {start * 1e9:.3f} ns")
+    percent = 100 * (drop / final - 1)
+    return t, percent, release, value_at(t, percent, release + after)
+
+
 # Sign-off run folder
 
 @dataclass
@@ -605,6 +636,44 @@ def corner_delays(values, row="sense_delay"):
     return delays
 
 
+def bias_start(run, config):
+    """{(corner, vdd): (tail error, reference error)} in % of the bias_start row, from the run's values
+    and each point's log."""
+    entry = next((entry for entry in config["spec"] if entry["name"] == "bias_start"), None)
+    if entry is None:
+        raise DatasheetError("the configuration has no bias_start row")
+    expected = {(corner["name"], float(vdd)) for corner in config["corner"] for vdd in entry["at"]["vdd"]}
+
+    # Take the tail errors as the run judged them
+    values = run.folder / "ragsensewake" / "spec" / "values.csv"
+    tails = {}
+    for name, where, value, _, _ in run.values["ragsensewake"]:
+        if name != "bias_start":
+            continue
+        match = re.fullmatch(r"(\w+) vdd=(\d+(?:\.\d+)?)", where)
+        if not match:
+            raise DatasheetError(f"{values}: bias_start where {where!r} is not 'CORNER vdd=V'")
+        tails[(match.group(1), float(match.group(2)))] = value
+    if not tails:
+        raise DatasheetError(f"{values}: no bias_start values, so the run predates the row; `{REMEDY}` makes the run")
+    if set(tails) != expected:
+        def points(keys):
+            return ", ".join(f"{corner} {vdd:g} V" for corner, vdd in sorted(keys)) or "none"
+        raise DatasheetError(f"{values}: bias_start has {len(tails)} points where the configuration asks for "
+                             f"{len(expected)} (missing {points(expected - set(tails))}, "
+                             f"extra {points(set(tails) - expected)})")
+
+    # Read the reference errors from each point's log
+    figures = {}
+    for (corner, vdd), tail in tails.items():
+        log = run.folder / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+        logged = printed(log)
+        if not math.isclose(one(logged, "tail_error_pct", log), tail, rel_tol=1e-6):
+            raise DatasheetError(f"{log}: tail_error_pct differs from the run's value of {tail:g}")
+        figures[(corner, vdd)] = (tail, one(logged, "iref_error_pct", log))
+    return figures
+
+
 # Sweeps
 
 def commit():
@@ -618,6 +687,16 @@ def commit():
     if described.endswith("-dirty"):
         return f"commit {described.removesuffix('-dirty')} with uncommitted changes"
     return f"commit {described}"
+
+
+def stale_sweeps(swept, current):
+    """A sentence on sweep figures that another checkout made, or none."""
+    if "uncommitted" in swept:
+        return f" The sweeps ran on {swept}, so no commit reproduces their figures."
+    if swept != current:
+        return (f" This file was written from {current}, so the sweep figures are stale wherever the benches or "
+                f"the design changed after {swept}.")
+    return ""
 
 
 def sweep(out, jobs):
@@ -715,6 +794,7 @@ def _load_sweeps(out):
     figures = printed(folder / "post.log")
     sweeps["wake_ns"] = one(figures, "wake_ns", folder / "post.log")
     sweeps["wake_errors"] = one(figures, "errors", folder / "post.log")
+    _, _, _, sweeps["tail_error_pct"] = tail_error(sweeps["wake"])
 
     folder = run_folder(out, "standby_breakdown", "standby_breakdown")
     figures = printed(folder / "run.log")
@@ -812,28 +892,44 @@ def plot_offset(offsets, mean, sigma, path):
 
 
 WAKE_PANELS = (
-    ("PD, CLK, VDDS", (("v(pd)", "PD"), ("v(clk)", "CLK"), ("v(xdut.vdds)", "VDDS"))),
-    ("READY, PCH_N, SAE", (("v(ready)", "READY"), ("v(xdut.xana.pch_n)", "PCH_N"), ("v(sae)", "SAE"))),
-    ("StrongARM", (("v(xdut.xana.latp)", "LATP"), ("v(xdut.xana.latn)", "LATN"))),
-    ("DOUT", (("v(dout)", "DOUT"),)),
+    (("v(clk)", "CLK"), ("v(pd)", "PD"), ("v(xdut.vdds)", "VDDS"), ("v(xdut.seq_rst_n)", "SEQ_RST_N")),
+    (("v(ready)", "READY"), ("v(sae)", "SAE"), ("v(dout)", "DOUT")),
+    (("v(bl)", "BL"), ("v(blb)", "BLB")),
+    (("v(xdut.xana.vbn)", "VBN"), ("v(xdut.xana.vbc)", "VBC")),
 )
+TAIL_RANGE_PCT = 25
 
 
-def plot_wake(waves, path, start=8e-9, stop=42e-9):
+def plot_wake(waves, path, start=8e-9):
     plt = pyplot()
     t = raw.vector(waves, "time")
-    shown = (t >= start) & (t <= stop)
-    figure, panels = plt.subplots(len(WAKE_PANELS), 1, figsize=(6.4, 5.2), sharex=True)
-    for axes, (title, traces) in zip(panels, WAKE_PANELS):
+    shown = t >= start
+    figure, panels = plt.subplots(len(WAKE_PANELS) + 1, 1, figsize=(6.4, 7.0), sharex=True)
+    for axes, traces in zip(panels, WAKE_PANELS):
         for index, (name, label) in enumerate(traces):
             style = {"linewidth": 0.6, "color": "grey"} if label == "CLK" else {"linewidth": 1.0, "color": f"C{index}"}
             axes.plot(t[shown] * 1e9, raw.vector(waves, name)[shown], label=label, **style)
         axes.set_ylabel("V")
         axes.legend(fontsize=6, loc="center right")
 
+    # Draw the tail current from the release on, with SAE's pulses shaded
+    times, percent, release, at_budget = tail_error(waves)
+    axes = panels[-1]
+    after = times >= release
+    axes.plot(times[after] * 1e9, percent[after], color="C0", linewidth=1.0, label="tail current")
+    axes.axhspan(-2, 2, color="C2", alpha=0.2, label="within 2%")
+    vdd = float(np.mean(raw.vector(waves, "v(vdd)")))
+    sae = raw.vector(waves, "v(sae)")
+    for index, rise in enumerate(crossings(t, sae, vdd / 2, "rise")):
+        fall = crossing(t, sae, vdd / 2, "fall", after=rise)
+        axes.axvspan(rise * 1e9, fall * 1e9, color="grey", alpha=0.2, label=None if index else "SAE high")
+    axes.plot([(release + TAIL_BUDGET) * 1e9], [at_budget], "ko", markersize=3,
+              label=f"{at_budget:+.1f}% at {TAIL_BUDGET * 1e9:g} ns")
+    axes.set_ylim(-TAIL_RANGE_PCT, TAIL_RANGE_PCT)
+    axes.set_ylabel("Tail error (%)")
+    axes.legend(fontsize=6, loc="upper right")
+
     # Mark the release and the first read's data
-    vdd = float(np.max(raw.vector(waves, "v(pd)")))
-    release = crossing(t, raw.vector(waves, "v(pd)"), vdd / 2, "fall")
     data = crossing(t, raw.vector(waves, "v(dout)"), vdd / 2, "rise", after=release)
     for axes in panels:
         for time in (release, data):
@@ -968,6 +1064,7 @@ def write(run, sweeps, doc, readme=None):
     except DatasheetError as error:
         raise DatasheetError(f"{error}; `{REMEDY}` makes the run") from None
     mean, sigma = statistics(list(offsets.values()))
+    starts = bias_start(run, macro)
 
     # Draw the plots
     plot_split(sweeps, doc / "datasheet_delay_split.png", delay_row.high)
@@ -977,7 +1074,7 @@ def write(run, sweeps, doc, readme=None):
     plot_standby(sweeps["standby"], doc / "datasheet_standby.png")
     plot_noise(sweeps["noise_waves"], doc / "datasheet_noise.png")
 
-    text = markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
+    text = markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, starts,
                     Path(os.path.relpath(layout, doc)))
     (doc / "datasheet.md").write_text(text)
     print(f"datasheet: wrote {doc / 'datasheet.md'}", file=sys.stderr)
@@ -985,7 +1082,7 @@ def write(run, sweeps, doc, readme=None):
         write_readme_table(found, Path(readme))
 
 
-def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, layout):
+def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, starts, layout):
     manifest = sweeps["manifest"]
     by_name = {row.name: row for row in found if row.config == "ragsensewake"}
     ours = f"the datasheet's own `signoff sim` runs of {manifest['commit']} on {manifest['started']}"
@@ -1007,7 +1104,8 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add(f"<!-- Generated by {GENERATOR}; edit the generator, not this file. -->")
     add("")
     add(f"This file is generated by `make datasheet` (`python3 -m ragsensewake.datasheet`). Its sign-off "
-        f"figures come from {run.label}, and its sweeps, waveforms, input capacitance and noise from {ours}.")
+        f"figures come from {run.label}, and its sweeps, waveforms, input capacitance and noise from {ours}."
+        + stale_sweeps(manifest["commit"], commit()))
     add("")
     add("## Design")
     add("")
@@ -1020,10 +1118,10 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         "simulated from their schematics with estimated wire loads.")
     add("")
     add("In power-down (PD high) the bias gates sit at VSS, IREF is opened, the preamplifier's footer and "
-        "the precharge are off, and the wake-up sequencer's rail (VDDS) is switched off. When PD falls, the "
-        "sequencer holds precharge until the first rising CLK edge and then raises READY. You start the first "
-        "read on that edge without waiting for READY. A read cycle runs from a rising CLK edge with PCH from 0 "
-        "to 2 ns and SAE from 6.0 to 9.5 ns, and the split must be on the bitlines when SAE rises.")
+        "the precharge are off, and the wake-up sequencer's rail (VDDS) is switched off. A read cycle runs from "
+        "a rising CLK edge with PCH from 0 to 2 ns and SAE from 6.0 to 9.5 ns, and the split must be on the "
+        "bitlines when SAE rises. The cycle in which PD falls can already read, without waiting for READY "
+        "(see Wake-up).")
     add("")
     add("Every bench that contains sa_core simulates it from its extracted layout (Magic, capacitance only), "
         "so a figure marked extracted below comes from the drawn core with schematic blocks around it. "
@@ -1087,14 +1185,51 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
 
     add("### Wake-up")
     add("")
-    add(f"The waveform below starts from the settled power-down state at tt, releases PD at 10.2 ns and "
-        f"reads a 60 mV split of each polarity at the next two rising CLK edges (the wake_trace bench, "
-        f"sequencer as kit cells on VDDS, extracted, {ours}). DOUT of the first read is valid "
-        f"{sweeps['wake_ns']:.2f} ns after the release, and "
+    add("The first read after a power-down is the read of the release cycle, whose rising CLK edge (E0) "
+        "launches PD's fall 0.1 to 1.0 ns later. PCH precharges the pair from 0 to 2 ns, the split builds from "
+        "2.5 ns, and SAE rises at 6.0 ns of that same cycle. The latch clock follows SAE once the sequencer's "
+        "reset is released (SEQ_RST_N), never waiting for READY. READY rises at the falling CLK edge of the "
+        "release cycle and is budgeted to reach the pin before E1. It only tells your controller that the "
+        "macro is awake, and you can start the first read at E0 or at any later edge.")
+    add("")
+    add(f"The waveform below starts from the settled power-down state at tt, releases PD 1.0 ns after E0, "
+        f"reads a 60 mV split of a 1 in the release cycle and of a 0 in the next cycle, and then only "
+        f"precharges, so that the bias settles (the wake_trace bench, sequencer as kit cells on VDDS, "
+        f"extracted, {ours}). DOUT of the first read is valid {sweeps['wake_ns']:.2f} ns after the release, and "
         + ("both reads were correct. " if sweeps["wake_errors"] == 0 else f"{sweeps['wake_errors']:.0f} reads were wrong. ")
         + f"Across the corners the wake-up is {figure_of('wake_up')} at worst ({run.label}).")
     add("")
+    add(f"The lowest panel shows the preamplifier's tail current against its value at the end of the trace, "
+        f"seen as the drop across the loads (2 VDD - PRE_P - PRE_N). {TAIL_BUDGET * 1e9:g} ns after PD's fall "
+        f"it is {sweeps['tail_error_pct']:+.1f}% from that value, against a budget of "
+        f"{number(by_name['bias_start'].high)}%. While SAE is high the StrongARM draws on the "
+        f"preamplifier's outputs, so the drop does not show the tail current there.")
+    add("")
     add("![Wake-up waveform](datasheet_wake.png)")
+    add("")
+
+    add("### Bias start-up")
+    add("")
+    row = by_name["bias_start"]
+    supplies = sorted({vdd for _, vdd in starts})
+    within = sum(tail <= row.high for tail, _ in starts.values())
+    add(f"When PD falls, the IREF pin, which rested at VDD while it was open, empties its charge onto VBC. For "
+        f"the first 2.5 to 4 ns a start-up clamp in sa_bias, a replica of the diode stack, shares the pin and "
+        f"takes part of that charge away. The bias_start bench releases PD 1.0 ns after E0, only precharges "
+        f"after that, and compares two currents {TAIL_BUDGET * 1e9:g} ns after PD's fall with their values at "
+        f"the end of the run: the tail current, seen at the loads, and the bench reference's own output. The "
+        f"stretch row bias_start asks for the tail within {number(row.high)}% at every corner at "
+        f"{' and '.join(f'{vdd:g} V' for vdd in supplies)}, and it is within that at {within} of the "
+        f"{len(starts)} points (extracted, {run.label}).")
+    add("")
+    header = ("Corner", *(f"Tail at {vdd:g} V (%)" for vdd in supplies),
+              *(f"Reference at {vdd:g} V (%)" for vdd in supplies))
+    add(table(header, [(corner, *(f"{starts[(corner, vdd)][0]:.1f}" for vdd in supplies),
+                        *(f"{starts[(corner, vdd)][1]:.1f}" for vdd in supplies)) for corner in corners]))
+    add("")
+    add("Each figure is the size of the difference, whichever its sign. The reference figure is the current "
+        "that enters IREF from the bench reference, its 50 fF pin included. The tail mirrors that current, so "
+        "where it is off, the tail's difference is not the macro's alone.")
     add("")
 
     add("### Power-down current")
@@ -1203,7 +1338,9 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     if open_items:
         add("## Open items")
         add("")
-        add(f"These are the project's own items in `{PENDING}`, as it stood when this file was written.")
+        add(f"These are the project's own items in `{PENDING}`, as it stood when this file was written. Their "
+            f"figures were written into the list with each item, so they are stale wherever the run above "
+            f"differs.")
         add("")
         out.extend(open_items)
         add("")
@@ -1218,6 +1355,8 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         "- Mismatch samples run at tt for the offset sigma and at the five corners of the specification for "
         "mismatch_read. The split sweep, the wake-up waveform, the input capacitance and the noise run with "
         "no mismatch sample, at the corners named.",
+        f"- The tail current of the wake-up trace is read at tt alone, with the split on the pair. The bias_start "
+        f"bench reads it at every corner and at both supply ends, with the pair precharged.",
         "- The energy per read runs at tt alone, and the power-down current at ff_hot alone, as their rows say.",
     ]
     out.extend(lines)

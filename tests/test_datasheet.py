@@ -10,8 +10,10 @@ import pytest
 from ragsensewake import datasheet
 from ragsensewake.datasheet import (DatasheetError, capacitance, corner_delays, instantiates, noise_contributions,
                                     noise_groups, noise_rms, pending_reason, preamp_noise, printed, read_pending,
-                                    read_table, read_values, sample_offsets, statistics, step_windows, worst)
+                                    read_table, read_values, sample_offsets, statistics, step_windows, tail_error,
+                                    worst)
 from ragsensewake.measure import MeasureError
+from ragsensewake.raw import RawFileError
 
 BOLTZMANN = 1.380649e-23
 
@@ -276,6 +278,88 @@ def test_noise_groups():
                ("mos", "xcore.x3", "sky130_fd_pr__nfet_01v8"): 1.0, ("mos", "xbias.xref", "sky130_fd_pr__nfet_01v8"): 2.0,
                ("res", "rpd", "res"): 1.0}
     assert noise_groups(devices) == {"loads": 9.0, "pair": 16.0, "core": 1.0, "bias": 4.0, "other": 1.0}
+
+
+# Tail current after the release
+
+def release_trace(vdd=1.8, release=11.04e-9, stop=60e-9, step=10e-12):
+    """PD falls at release, and the loads' drop falls from 10% above 0.5 V to 0.5 V over 20 ns."""
+    t = np.arange(0, stop + step / 2, step)
+    pd = np.clip((11.08e-9 - t) / 80e-12, 0, 1) * vdd
+    excess = np.clip(1 - (t - release) / 20e-9, 0, 1) * np.where(t >= release, 0.05, -0.5)
+    pre = vdd - (0.5 + excess) / 2
+    return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(pd)": pd,
+            "v(xdut.xana.xcore.pre_p)": pre, "v(xdut.xana.xcore.pre_n)": pre.copy()}
+
+
+def test_tail_error_known_answer():
+    print("drop 10% high at the release, falling linearly to 0.5 V over 20 ns, so 7.75% at 4.5 ns")
+    times, percent, release, at_budget = tail_error(release_trace())
+    assert release == pytest.approx(11.04e-9, abs=1e-13)
+    assert at_budget == pytest.approx(7.75, abs=1e-6)
+    assert percent[-1] == pytest.approx(0.0, abs=1e-9)
+    assert len(times) == len(percent)
+
+
+def test_tail_error_missing_vector_fails():
+    waves = release_trace()
+    del waves["v(xdut.xana.xcore.pre_n)"]
+    with pytest.raises(RawFileError, match="pre_n"):
+        tail_error(waves)
+
+
+def test_tail_error_short_trace_fails():
+    print("a trace that ends 8 ns after the release leaves no settled window after the 4.5 ns point")
+    with pytest.raises(MeasureError, match="too late"):
+        tail_error(release_trace(stop=19e-9))
+
+
+# Bias start-up figures of a run
+
+BIAS_CONFIG = {"spec": [{"name": "bias_start", "at": {"vdd": [1.62, 1.98]}}],
+               "corner": [{"name": "tt"}, {"name": "ss_cold"}]}
+BIAS_POINTS = {("tt", 1.62): (12.75, 1.21), ("tt", 1.98): (23.96, 22.1),
+               ("ss_cold", 1.62): (54.34, 29.05), ("ss_cold", 1.98): (3.844, 13.83)}
+
+
+def bias_run(folder, points=BIAS_POINTS):
+    """A run folder with the bias_start row's values and one log a point."""
+    run = datasheet.Run(folder, "a test run")
+    run.values["ragsensewake"] = [("read", "tt", 0.0, "bits", "schematic")]
+    for (corner, vdd), (tail, reference) in points.items():
+        run.values["ragsensewake"].append(("bias_start", f"{corner} vdd={vdd:g}", tail, "%", "schematic"))
+        log = folder / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"vbn_early           =  7.7e-01\ntail_error_pct = {tail}\niref_error_pct = {reference}\n")
+    return run
+
+
+def test_bias_start_figures(tmp_path):
+    print("tail errors from the values, reference errors from each point's log, two corners at two supplies")
+    assert datasheet.bias_start(bias_run(tmp_path), BIAS_CONFIG) == BIAS_POINTS
+
+
+def test_bias_start_missing_from_the_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no bias_start values"):
+        datasheet.bias_start(bias_run(tmp_path, {}), BIAS_CONFIG)
+    points = {key: value for key, value in BIAS_POINTS.items() if key != ("ss_cold", 1.98)}
+    with pytest.raises(DatasheetError, match="ss_cold 1.98 V"):
+        datasheet.bias_start(bias_run(tmp_path / "three", points), BIAS_CONFIG)
+
+
+def test_bias_start_missing_log_fails(tmp_path):
+    run = bias_run(tmp_path)
+    (tmp_path / "ragsensewake" / "spec" / "bias_start" / "tt_vdd_1.62" / "run.log").unlink()
+    with pytest.raises(DatasheetError, match="no such log"):
+        datasheet.bias_start(run, BIAS_CONFIG)
+
+
+def test_stale_sweeps():
+    print("sweeps of the writing commit, of an older one, and of a tree with uncommitted changes")
+    assert datasheet.stale_sweeps("commit abc1234", "commit abc1234") == ""
+    assert "stale" in datasheet.stale_sweeps("commit abc1234", "commit def5678")
+    assert "no commit reproduces" in datasheet.stale_sweeps("commit abc1234 with uncommitted changes",
+                                                            "commit abc1234 with uncommitted changes")
 
 
 # Run files
