@@ -1,6 +1,6 @@
 # ragsensewake
 
-ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. A small SystemVerilog sequencer brings the macro back, so that a read started on the first clock edge after PD falls gives valid data about 16.7 ns after the release.
+ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. The macro reads in the cycle in which PD falls: a read started on the same clock edge that launched PD's fall gives valid data about 6 ns after the release. A small SystemVerilog sequencer resets itself from the switched rail and raises READY before the next edge.
 
 ```
  IREF 10 uA ──> sa_bias ──VBN,VBC──┐
@@ -97,20 +97,30 @@ The project needs `signoff`, the sign-off command of this workplace, which is no
 | DOUT | output | Read data, high when BL is above BLB; holds between reads; low in power-down |
 | READY | output | High once reads are allowed; driven on VDD and held low while PD is high |
 
-The first read after a wake-up starts at the first rising CLK edge after PD falls, without waiting to sample READY. With WAKE_CYCLES of 0 the sequencer raises its ready at the falling CLK edge before that rising edge (see Sequencer). Every bench follows this rule.
+A read cycle runs from a rising CLK edge: PCH from 0 to 2 ns, the word line (or the bench's split drivers) up to 5 ns, SAE from 6.0 to 9.5 ns.
 
-A read cycle runs from a rising CLK edge: PCH from 0 to 2 ns, the word line (or the bench's split drivers) from 2.5 to 5 ns, SAE from 6.0 to 9.5 ns.
+The first read after a power-down can be the read of the release cycle, the cycle whose rising edge (E0) launched PD's fall. PD may fall 0.1 to 1.0 ns after E0. PCH then precharges the pair from PD's fall until 2 ns, and the latch fires at SAE without waiting for READY, because sa_ctrl gates the latch clock with the macro's own wake state (PD and the sequencer's reset release). READY rises at the falling CLK edge of the release cycle and is at the pin before the next rising edge (E1). It only informs a controller that waits for it, which may read at E1 or later. The read of the release cycle is the worst read the macro does, so every bench judges that read.
+
+| Event, from E0 | Time |
+|---|---|
+| PD falls | 0.1 to 1.0 ns |
+| PCH, pair restored and equalized | from PD's fall to 2.0 ns |
+| Split from the word line or the split drivers | up to 5.0 ns |
+| SAE rises, latch clock follows | 6.0 ns |
+| DOUT valid | 7.2 ns at the latest |
+| READY at the pin | before E1 |
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. The macro's benches (wake_read, delay, offset, standby, standby_breakdown, energy) are written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent. Edit the plan there and run `python3 benches/make_decks.py`. core_decision, the model's block decks (`model_preamp.cir`, `model_core.cir`) and the datasheet's decks (`input_cap.sp`, `preamp_noise.sp`, `wake_trace.sp`) are written by hand. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. In the macro's benches the bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
+The benches are plain ngspice decks in `benches/`. The macro's benches (wake_read, delay, offset, standby, standby_breakdown, energy, bias_start) are written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent. Edit the plan there and run `python3 benches/make_decks.py`. core_decision, the model's block decks (`model_preamp.cir`, `model_core.cir`) and the datasheet's decks (`input_cap.sp`, `preamp_noise.sp`, `wake_trace.sp`) are written by hand. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. In the macro's benches the bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
 
 | Bench | What it does | Prints |
 |---|---|---|
-| wake_read | Analog top beside the sequencer co-simulated in Icarus through d_cosim. Wakes, writes a pattern, powers down, wakes, reads the sixteen cells, writes the complement and reads it back | errors, wake_ns |
-| delay | Top with the sequencer as kit cells. A priming read, then one read of each polarity with a 60 mV split set by bench transmission gates (2 um pass devices with 1 um dummies) that open 1 ns before SAE | delay_ns, split_mv, kickback_mv, errors |
-| offset | Python bisection on the split, one ngspice process a sample (`ragsensewake/offset.py` with `benches/offset.cir`) | offset_mv |
-| standby | PD held from a settled operating point with CLK running, VDD and IREF currents over whole cycles, then a wake-up and two reads | idd_na, i_vdd_na, i_iref_na, iref_pin_max, ready_pd_mv, ready_frac, wake_ns, errors |
+| wake_read | Analog top beside the sequencer co-simulated in Icarus through d_cosim. Wakes and writes a pattern, powers down in the cycle after the last write (one line of the pair low), releases PD 1.0 ns after the edge and reads the sixteen cells from the release cycle on, with a 75 ps word-line pulse (about 60 mV at the slowest corner), then writes the complement and reads it back | errors, wake_ns, split_first_mv, split_settled_mv |
+| delay | Top with the sequencer as kit cells. A read of a 1 in the release cycle (PD falls 1.0 ns after the edge, and DOUT rises from its power-down level), then a read of a 0, each with a 60 mV split set by bench transmission gates (2 um pass devices with 1 um dummies) that open 1 ns before SAE | delay_ns, split_mv, kickback_mv, errors |
+| offset | Python bisection on the split of the release-cycle read, one ngspice process a sample (`ragsensewake/offset.py` with `benches/offset.cir`) | offset_mv |
+| standby | PD held from a settled operating point with CLK running, VDD and IREF currents over whole cycles, then a release 0.1 ns after the edge, a read in the release cycle and one more | idd_na, i_vdd_na, i_iref_na, iref_pin_max, ready_pd_mv, ready_frac, release_ns, wake_ns, errors |
+| bias_start | Release 1.0 ns after the edge with only precharge after it; the tail current (seen at the preamplifier's loads), the reference current, VBN and VBC 4.5 ns after PD's fall against their settled values | tail_error_pct, iref_error_pct, vbn_error_mv, vbc_error_mv |
 | energy | Wakes, writes four cells, then twelve reads at 100 MHz; energy over the last ten | energy_pj, errors |
 | model_check | Fits the model at the corner from block simulations, runs it in Icarus at 60 mV and runs the delay bench itself (`ragsensewake/model_check.py`, see Model below) | the fitted parameters, model_delay_ns, transistor_delay_ns, delay_error_pct |
 | logic_bench | Self-checking Icarus testbenches of the sequencer (`rtl/wake_seq_tb.sv`) and of the model around it (`rtl/sa_model_tb.sv`), each with a reset test that fails on any unknown output | failures |
