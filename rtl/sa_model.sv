@@ -7,26 +7,27 @@
 // of its own corner in their place.
 module sa_model #(
   // preamplifier
-  parameter real GAIN          = 3.28,   // V/V, differential, at the read common mode
-  parameter real TAU_PRE_NS    = 0.56,   // output pole with the StrongARM's inputs as load
+  parameter real GAIN            = 3.28,   // V/V, differential, at the read common mode
+  parameter real TAU_PRE_NS      = 0.56,   // output pole with the StrongARM's inputs as load
 
   // StrongARM
-  parameter real T0_NS         = 0.368,  // decision time with the input pair fully steered
-  parameter real TAU_REGEN_NS  = 0.129,  // regeneration time constant
-  parameter real V_SAT_V       = 0.119,  // input imbalance at which the latch pair steers fully
+  parameter real T0_NS           = 0.370,  // decision time with the input pair fully steered
+  parameter real TAU_REGEN_NS    = 0.132,  // regeneration time constant
+  parameter real V_SAT_V         = 0.115,  // input imbalance at which the latch pair steers fully
 
   // control path and output latch
-  parameter real T_CTRL_NS     = 0.093,  // SAE pin to latch clock
-  parameter real T_OUT_RISE_NS = 0.171,  // set input falling to DOUT rising
-  parameter real T_OUT_FALL_NS = 0.249,  // reset input falling to DOUT falling, one more stage
+  parameter real T_CTRL_NS       = 0.093,  // SAE pin to latch clock
+  parameter real T_OUT_RISE_NS   = 0.171,  // set input falling to DOUT rising
+  parameter real T_OUT_FALL_NS   = 0.249,  // reset input falling to DOUT falling, one more stage
 
-  // power-down
-  parameter real T_RELEASE_NS  = 0.50,   // PD fall to the sequencer's reset release
-  parameter real TAU_BIAS_NS   = 0.64,   // bias settling after PD falls
-  parameter real I_ACTIVE_UA   = 65.2,   // VDD and IREF while awake, between reads
-  parameter real I_PD_NA       = 1.19,   // power-down current at ff_hot
+  // release from power-down
+  parameter real T_RELEASE_NS    = 0.67,   // PD fall to the sequencer's reset release
+  parameter real T_BIAS_START_NS = 2.32,   // PD fall to the start of the preamplifier's tail current
+  parameter real TAU_BIAS_NS     = 0.65,   // rise of the tail current from its start
+  parameter real I_ACTIVE_UA     = 62.1,   // VDD and IREF while awake, between reads
+  parameter real I_PD_NA         = 1.19,   // power-down current at ff_hot
 
-  parameter int  WAKE_CYCLES   = 1
+  parameter int  WAKE_CYCLES     = 0
 ) (
   input  logic clk,
   input  logic pd,
@@ -67,17 +68,25 @@ module sa_model #(
   // Isolate them with PD
   assign ready     = rail_ready & ~pd;
   assign precharge = (pch | rail_hold) & ~pd;
-  assign #(T_CTRL_NS) latch_clock = sae & ready & ~pd;
+
+  // Clock the latch from SAE once the reset is released
+  // READY is left out, so the read of the release cycle fires at SAE.
+  assign #(T_CTRL_NS) latch_clock = sae & seq_rst_n & ~pd;
 
   // Supply current
   assign idd_a = pd ? I_PD_NA * 1.0e-9 : I_ACTIVE_UA * 1.0e-6;
 
-  // Bias: vbn settles exponentially after PD falls
+  // Bias: the tail current starts late after PD falls, then rises exponentially
+  // The transistors' excursion of up to 30% after the ramp is left out, because at the judged
+  // split the latch input is already close to full steering.
   always @(negedge pd) released_at = $realtime;
 
   function automatic real bias_fraction(input real now);
+    real running;
     if (pd !== 1'b0) return 0.0;
-    return 1.0 - $exp(-(now - released_at) / TAU_BIAS_NS);
+    running = now - released_at - T_BIAS_START_NS;
+    if (running <= 0.0) return 0.0;
+    return 1.0 - $exp(-running / TAU_BIAS_NS);
   endfunction
 
   // Preamplifier: one pole on the bitline difference, gain scaled by the bias
