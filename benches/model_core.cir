@@ -1,4 +1,4 @@
-* model_core: StrongARM decision, control and output terms for the model
+* model_core: StrongARM decision, control, output and release terms for the model
 
 .include ../spice/sa_bias.spice
 .include ../spice/sa_ctrl.spice
@@ -68,7 +68,7 @@ xsr_alone_w dout_alone 0 sa_srlatch_wires
 cdout_alone dout_alone 0 10f
 
 .control
-save v(vdd) v(pd) v(sae) v(sae_int) v(bl) v(blb) v(latp) v(latn) v(dout) v(vbn) v(seq_rst_n) v(sb) v(rb) v(dout_alone) i(vdd) i(viref)
+save v(vdd) v(pd) v(sae) v(sae_int) v(bl) v(blb) v(latp) v(latn) v(dout) v(xcore.pre_p) v(xcore.pre_n) v(seq_rst_n) v(sb) v(rb) v(dout_alone) i(vdd) i(viref)
 tran 10p 100n
-write model_core.raw v(vdd) v(pd) v(sae) v(sae_int) v(bl) v(blb) v(latp) v(latn) v(dout) v(vbn) v(seq_rst_n) v(sb) v(rb) v(dout_alone) i(vdd) i(viref)
+write model_core.raw v(vdd) v(pd) v(sae) v(sae_int) v(bl) v(blb) v(latp) v(latn) v(dout) v(xcore.pre_p) v(xcore.pre_n) v(seq_rst_n) v(sb) v(rb) v(dout_alone) i(vdd) i(viref)
 .endc

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SPICEINIT, Error, command, raw
-from .measure import MissingEdge, crossing, value_at, window
+from .measure import MeasureError, MissingEdge, crossing, value_at, window
 from .offset import ERROR_LINE, NUMBER, header_vdd
 from .reads import FAILING_NS, SETTLE, Bench, read_schedule
 
@@ -21,11 +21,17 @@ JUDGED_SPLIT_V = 0.060
 FIT_READS = 8
 FIT_FIRST_SAE_NS = 26.0
 PERIOD_NS = 10.0
-BIAS_SETTLED_NS = 25.0
 AWAKE_SPAN = (22e-9, 25e-9)
 SAE_HIGH = 3.4e-9
 FIT_RESIDUAL = 0.10
 V_SAT_GRID = np.geomspace(0.02, 2.0, 241)
+
+# Tail current after the release: fit span, settled span before the last read's SAE, search grids
+BIAS_FIT_NS = 15.0
+BIAS_SETTLED_SPAN = (95.0e-9, 95.9e-9)
+BIAS_STEP_NS = 0.02
+BIAS_TAU_GRID = np.geomspace(0.05, 10.0, 241)
+BIAS_RESIDUAL = 0.25
 
 
 class FitError(Error):
@@ -161,6 +167,47 @@ def fit_regeneration(splits, decisions, gain):
     return intercept - tau_regen_ns * math.log(saturation), tau_regen_ns, saturation, worst
 
 
+def fit_bias(time, pd, pre_p, pre_n, vdd):
+    """Start (ns), rise time constant (ns) and rms residual of the preamplifier's tail current
+    after PD falls, fitted as 0 before the start and 1 - exp(-(t - start) / tau) after it.
+    The current is taken at the loads, 2 VDD - pre_p - pre_n, over its settled value."""
+    try:
+        released = crossing(time, pd, vdd / 2, "fall")
+        drop = 2 * vdd - np.asarray(pre_p, dtype=float) - np.asarray(pre_n, dtype=float)
+        span, values = window(time, drop, *BIAS_SETTLED_SPAN)
+        settled = np.trapezoid(values, span) / (span[-1] - span[0])
+        span, values = window(time, drop, released, released + BIAS_FIT_NS * 1e-9)
+    except MeasureError as error:
+        raise FitError(f"tail current after the release: {error}") from None
+    if not settled > 0.01 * vdd:
+        raise FitError(f"the preamplifier's loads drop {settled * 1e3:.2f} mV once settled, so no tail current flows")
+
+    # Resample the fraction on a uniform grid
+    since = np.arange(0.0, BIAS_FIT_NS + BIAS_STEP_NS / 2, BIAS_STEP_NS)
+    fraction = np.interp(since, (span - released) * 1e9, values / settled)
+    if not np.any(fraction >= 0.5):
+        raise FitError(f"the tail current never reaches half its settled value within {BIAS_FIT_NS:g} ns of the release")
+
+    # Search the start, and the time constant for each start
+    best = None
+    for start in since[since < BIAS_FIT_NS / 2]:
+        running = np.clip(since - start, 0.0, None)
+        shapes = 1.0 - np.exp(-running[None, :] / BIAS_TAU_GRID[:, None])
+        errors = np.mean((shapes - fraction[None, :]) ** 2, axis=1)
+        index = int(np.argmin(errors))
+        if best is None or errors[index] < best[0]:
+            best = (float(errors[index]), float(start), index)
+    error, start, index = best
+    residual = math.sqrt(error)
+    if index in (0, len(BIAS_TAU_GRID) - 1) or start >= BIAS_FIT_NS / 2 - BIAS_STEP_NS:
+        raise FitError(f"the tail current's fit ends on the edge of its search (start {start:.2f} ns, "
+                       f"tau {BIAS_TAU_GRID[index]:.3f} ns)")
+    if residual > BIAS_RESIDUAL:
+        raise FitError(f"the tail current's fit misses by {residual * 100:.1f}% rms of its settled value, "
+                       f"more than {BIAS_RESIDUAL * 100:g}%")
+    return start, float(BIAS_TAU_GRID[index]), residual
+
+
 def fit_core(header, netlist, directory, vdd, gain):
     run_ngspice("model_core", body_deck("model_core", header, netlist, "benches/model_core.cir"), directory)
     waves = raw.read(directory / "model_core.raw")
@@ -181,16 +228,16 @@ def fit_core(header, netlist, directory, vdd, gain):
     report(f"fit: v_sat {saturation * 1e3:.1f} mV, tau_r {tau_regen_ns:.4f} ns, t0 {t0_ns:.4f} ns, "
            f"worst residual {worst * 100:.2f}%")
 
-    # Bias settling and reset release after PD falls
+    # Fit the tail current and time the reset release after PD falls
     time = raw.vector(waves, "time")
     pd = raw.vector(waves, "v(pd)")
-    vbn = raw.vector(waves, "v(vbn)")
-    reset = raw.vector(waves, "v(seq_rst_n)")
+    bias_start_ns, tau_bias_ns, bias_residual = fit_bias(time, pd, raw.vector(waves, "v(xcore.pre_p)"),
+                                                         raw.vector(waves, "v(xcore.pre_n)"), vdd)
+    report(f"fit: tail current from {bias_start_ns:.2f} ns after the release, tau {tau_bias_ns:.4f} ns, "
+           f"rms residual {bias_residual * 100:.1f}% of its settled value")
     try:
         released = crossing(time, pd, vdd / 2, "fall")
-        settled = value_at(time, vbn, BIAS_SETTLED_NS * 1e-9)
-        ninety = crossing(time, vbn, 0.9 * settled, "rise", after=released)
-        reset_up = crossing(time, reset, vdd / 2, "rise", after=released)
+        reset_up = crossing(time, raw.vector(waves, "v(seq_rst_n)"), vdd / 2, "rise", after=released)
     except MissingEdge as missing:
         raise FitError(f"power-down release in the core deck: {missing}") from None
 
@@ -207,8 +254,9 @@ def fit_core(header, netlist, directory, vdd, gain):
         "T_CTRL_NS": float(np.mean([read["control"] for read in reads])) * 1e9,
         "T_OUT_RISE_NS": out_rise * 1e9,
         "T_OUT_FALL_NS": out_fall * 1e9,
-        "TAU_BIAS_NS": (ninety - released) * 1e9 / math.log(10),
         "T_RELEASE_NS": (reset_up - released) * 1e9,
+        "T_BIAS_START_NS": bias_start_ns,
+        "TAU_BIAS_NS": tau_bias_ns,
         "I_ACTIVE_UA": active_ua,
     }
 

@@ -3,19 +3,20 @@
 `timescale 1ns / 1ps
 
 module model_check_tb #(
-  parameter real VDD_V         = 1.80,
-  parameter real SPLIT_V       = 0.060,
-  parameter real GAIN          = 3.28,
-  parameter real TAU_PRE_NS    = 0.56,
-  parameter real T0_NS         = 0.368,
-  parameter real TAU_REGEN_NS  = 0.129,
-  parameter real V_SAT_V       = 0.119,
-  parameter real T_CTRL_NS     = 0.093,
-  parameter real T_OUT_RISE_NS = 0.171,
-  parameter real T_OUT_FALL_NS = 0.249,
-  parameter real T_RELEASE_NS  = 0.50,
-  parameter real TAU_BIAS_NS   = 0.64,
-  parameter real I_ACTIVE_UA   = 65.2
+  parameter real VDD_V           = 1.80,
+  parameter real SPLIT_V         = 0.060,
+  parameter real GAIN            = 3.28,
+  parameter real TAU_PRE_NS      = 0.56,
+  parameter real T0_NS           = 0.370,
+  parameter real TAU_REGEN_NS    = 0.132,
+  parameter real V_SAT_V         = 0.115,
+  parameter real T_CTRL_NS       = 0.093,
+  parameter real T_OUT_RISE_NS   = 0.171,
+  parameter real T_OUT_FALL_NS   = 0.249,
+  parameter real T_RELEASE_NS    = 0.67,
+  parameter real T_BIAS_START_NS = 2.32,
+  parameter real TAU_BIAS_NS     = 0.65,
+  parameter real I_ACTIVE_UA     = 62.1
 );
 
   localparam real PERIOD_NS = 10.0;
@@ -36,8 +37,8 @@ module model_check_tb #(
 
   sa_model #(
     .GAIN(GAIN), .TAU_PRE_NS(TAU_PRE_NS), .T0_NS(T0_NS), .TAU_REGEN_NS(TAU_REGEN_NS), .V_SAT_V(V_SAT_V),
-    .T_CTRL_NS(T_CTRL_NS), .T_OUT_RISE_NS(T_OUT_RISE_NS),
-    .T_OUT_FALL_NS(T_OUT_FALL_NS), .T_RELEASE_NS(T_RELEASE_NS), .TAU_BIAS_NS(TAU_BIAS_NS),
+    .T_CTRL_NS(T_CTRL_NS), .T_OUT_RISE_NS(T_OUT_RISE_NS), .T_OUT_FALL_NS(T_OUT_FALL_NS),
+    .T_RELEASE_NS(T_RELEASE_NS), .T_BIAS_START_NS(T_BIAS_START_NS), .TAU_BIAS_NS(TAU_BIAS_NS),
     .I_ACTIVE_UA(I_ACTIVE_UA)
   ) dut (.*);
 
