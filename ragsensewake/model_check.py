@@ -263,8 +263,28 @@ def fit_core(header, netlist, directory, vdd, gain):
 
 # Transistor path at the judged split
 
+def release_wake(bench, read):
+    """PD's fall to DOUT's edge for a read in the release cycle, in ns, or FAILING_NS for a wrong read."""
+    if read.sae is None:
+        return FAILING_NS
+    try:
+        released = bench.release(read.sae)
+    except MissingEdge:
+        raise Error(f"PD does not fall before the read at {read.row.sae_ns:g} ns") from None
+    if read.sae - released > PERIOD_NS * 1e-9:
+        raise Error(f"the read at {read.row.sae_ns:g} ns comes {(read.sae - released) * 1e9:.3f} ns after PD's fall, "
+                    "so it is not in the release cycle")
+    if not read.correct:
+        return FAILING_NS
+    try:
+        return (bench.dout_edge(read, read.sae + SETTLE) - released) * 1e9
+    except MissingEdge:
+        return FAILING_NS
+
+
 def transistor_path(header, netlist, directory, vdd):
-    """Delay of each polarity from the delay bench itself, with the signoff netlist."""
+    """Delay of each polarity and the wake-up of the release-cycle read, from the delay bench
+    itself with the signoff netlist."""
     deck = (ROOT / "benches/delay.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     split_line = [text for text in deck if re.match(r"^\s*\.param\s+split\s*=", text, re.IGNORECASE)]
     if split_line != [f".param split={JUDGED_SPLIT_V:g}"]:
@@ -273,14 +293,17 @@ def transistor_path(header, netlist, directory, vdd):
              f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', *deck[1:]]
     run_ngspice("model_path", lines, directory)
     waves = raw.read(directory / "delay.raw")
-    names = {"sae": "v(sae)", "bl": "v(bl)", "blb": "v(blb)", "dout": "v(dout)",
+    names = {"sae": "v(sae)", "pd": "v(pd)", "bl": "v(bl)", "blb": "v(blb)", "dout": "v(dout)",
              "lat_p": "v(xdut.xana.latp)", "lat_n": "v(xdut.xana.latn)"}
     bench = Bench(waves, names, vdd)
     delays = {}
+    wake_ns = None
     for row in read_schedule(ROOT / "benches/delay.schedule.csv"):
         if row.kind != "read":
             continue
         read = bench.judge(row)
+        if wake_ns is None:
+            wake_ns = release_wake(bench, read)
         if not read.correct:
             report(f"transistor read of {row.expected} at {row.sae_ns:g} ns is wrong: {read.problem}")
             delays[row.expected] = FAILING_NS
@@ -291,7 +314,7 @@ def transistor_path(header, netlist, directory, vdd):
             delays[row.expected] = FAILING_NS
     if sorted(delays) != [0, 1]:
         raise Error("the delay schedule gave no read of each polarity")
-    return delays[1], delays[0]
+    return delays[1], delays[0], wake_ns
 
 
 # Model run in Icarus
@@ -318,10 +341,11 @@ def run_model(parameters, directory, vdd):
         if text.startswith("FAIL"):
             report(f"model: {text}")
     try:
-        rise, fall, failures = (printed(output, name) for name in ("model_rise_ns", "model_fall_ns", "failures"))
+        rise, fall, wake, failures = (printed(output, name)
+                                      for name in ("model_rise_ns", "model_fall_ns", "model_wake_ns", "failures"))
     except FitError as error:
         raise Error(f"the model run printed no delay ({error})") from None
-    return rise, fall, int(failures)
+    return rise, fall, wake, int(failures)
 
 
 def main(argv=None):
@@ -351,10 +375,12 @@ def main(argv=None):
         print(f"{name.lower()} = {value:.5g}")
 
     # Compare at the judged split
-    model_rise, model_fall, failures = run_model(parameters, directory, vdd)
-    transistor_rise, transistor_fall = transistor_path(options.header, options.netlist, directory, vdd)
+    model_rise, model_fall, model_wake, failures = run_model(parameters, directory, vdd)
+    transistor_rise, transistor_fall, transistor_wake = transistor_path(options.header, options.netlist,
+                                                                        directory, vdd)
     errors = [abs(model - transistor) / transistor * 100
               for model, transistor in ((model_rise, transistor_rise), (model_fall, transistor_fall))]
+    wake_error = abs(model_wake - transistor_wake) / transistor_wake * 100
     print(f"model_rise_ns = {model_rise:.4f}")
     print(f"model_fall_ns = {model_fall:.4f}")
     print(f"transistor_rise_ns = {transistor_rise:.4f}")
@@ -363,6 +389,9 @@ def main(argv=None):
     print(f"model_delay_ns = {max(model_rise, model_fall):.4f}")
     print(f"transistor_delay_ns = {max(transistor_rise, transistor_fall):.4f}")
     print(f"delay_error_pct = {max(errors):.3f}")
+    print(f"model_wake_ns = {model_wake:.4f}")
+    print(f"transistor_wake_ns = {transistor_wake:.4f}")
+    print(f"wake_error_pct = {wake_error:.3f}")
     return 0
 
 

@@ -137,6 +137,9 @@ class Bench:
                 pass
         return min(falls) if falls else None
 
+    def release(self, before):
+        return crossing(self.time, self.waves["pd"], self.half, "fall", before=before, last=True)
+
     def dout_edge(self, read, stop):
         edge = "rise" if read.row.expected == 1 else "fall"
         return crossing(self.time, self.waves["dout"], self.half, edge, after=read.sae, before=stop)
@@ -174,7 +177,7 @@ def wake(bench, rows):
     else:
         try:
             dout = bench.dout_edge(first, first.sae + SETTLE)
-            release = crossing(bench.time, bench.waves["pd"], bench.half, "fall", before=first.sae, last=True)
+            release = bench.release(first.sae)
             wake_ns = (dout - release) * 1e9
         except MissingEdge as missing:
             notes.append(f"note: wake_ns set to {FAILING_NS:g} because of a missing edge ({missing})")

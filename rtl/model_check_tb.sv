@@ -1,4 +1,4 @@
-// Model sense delay at a 60 mV split
+// Model sense delay and wake-up at a 60 mV split
 
 `timescale 1ns / 1ps
 
@@ -20,8 +20,13 @@ module model_check_tb #(
 );
 
   localparam real PERIOD_NS = 10.0;
+  localparam real PD_FALL_NS = 1.0;
+  localparam real PCH_ON_NS = 0.05;
+  localparam real PCH_OFF_NS = 2.0;
+  localparam real SPLIT_AT_NS = 2.5;
   localparam real SAE_AT_NS = 6.0;
   localparam real SAE_OFF_NS = 9.5;
+  localparam real FAILING_NS = 1000.0;
 
   logic clk;
   logic pd = 1'b1;
@@ -31,8 +36,10 @@ module model_check_tb #(
   real  blb = VDD_V;
   logic dout, ready, precharge;
   real  idd_a;
+  real  released_at;
   real  sae_at;
   real  delay_ns [2];
+  real  wake_ns = FAILING_NS;
   int   failures = 0;
 
   sa_model #(
@@ -49,23 +56,30 @@ module model_check_tb #(
     #(PERIOD_NS / 2);
   end
 
-  // Read one bit in the cycle that starts now, as the delay bench does
-  task automatic read_bit(input logic expected, input logic measured);
+  // Read one bit in the cycle that starts now, with the delay bench's timing
+  task automatic read_bit(input logic expected, input logic release_cycle);
     real start;
     start = $realtime;
-    #0.05 pch = 1'b1;
-    #0.45 begin
-      bl  = expected ? VDD_V : VDD_V - SPLIT_V;
-      blb = expected ? VDD_V - SPLIT_V : VDD_V;
-    end
-    #1.5 pch = 1'b0;
+    if (release_cycle) fork
+      begin
+        #(PD_FALL_NS) pd = 1'b0;
+        released_at = $realtime;
+      end
+    join_none
+    #(PCH_ON_NS) pch = 1'b1;
+    #(start + PCH_OFF_NS - $realtime) pch = 1'b0;
+    #(start + SPLIT_AT_NS - $realtime);
+    bl  = expected ? VDD_V : VDD_V - SPLIT_V;
+    blb = expected ? VDD_V - SPLIT_V : VDD_V;
     #(start + SAE_AT_NS - $realtime);
     sae = 1'b1;
     sae_at = $realtime;
+    delay_ns[expected] = FAILING_NS;
     fork
       begin
         @(dout);
-        if (measured) delay_ns[expected] = $realtime - sae_at;
+        delay_ns[expected] = $realtime - sae_at;
+        if (release_cycle) wake_ns = $realtime - released_at;
       end
       #(SAE_OFF_NS - SAE_AT_NS);
     join_any
@@ -74,22 +88,20 @@ module model_check_tb #(
     if (dout !== expected) begin
       $display("FAIL read of %0d at %0.3f ns gave DOUT %b", expected, sae_at, dout);
       failures++;
-      if (measured) delay_ns[expected] = 1000.0;
+      delay_ns[expected] = FAILING_NS;
+      if (release_cycle) wake_ns = FAILING_NS;
     end
     #(start + PERIOD_NS - $realtime);
   endtask
 
-  // Wake one cycle after the start, prime with a 0, then read 1 and 0
+  // Hold power-down for a cycle, read a 1 in the release cycle, then a 0
   initial begin
-    delay_ns[0] = 1000.0;
-    delay_ns[1] = 1000.0;
-    #(PERIOD_NS + 0.2) pd = 1'b0;
-    #(PERIOD_NS - 0.2);
-    read_bit(1'b0, 1'b0);
+    #(PERIOD_NS);
     read_bit(1'b1, 1'b1);
-    read_bit(1'b0, 1'b1);
+    read_bit(1'b0, 1'b0);
     $display("model_rise_ns = %0.4f", delay_ns[1]);
     $display("model_fall_ns = %0.4f", delay_ns[0]);
+    $display("model_wake_ns = %0.4f", wake_ns);
     $display("failures = %0d", failures);
     $finish;
   end
