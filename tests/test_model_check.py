@@ -5,7 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from ragsensewake.model_check import FitError, fit_regeneration, printed
+from ragsensewake import Error
+from ragsensewake.model_check import FitError, fit_bias, fit_regeneration, printed, release_wake, run_model
+from ragsensewake.raw import RawFileError
+from ragsensewake.reads import FAILING_NS, Bench, Row
 
 SPLITS = [0.010, -0.010, 0.015, -0.015, 0.020, -0.020, 0.030, -0.030]
 
@@ -76,3 +79,144 @@ def test_printed_value():
         printed(output, "pole_hz")
     with pytest.raises(FitError):
         printed(output + "gain = 4\n", "gain")
+
+
+# Tail current after the release
+
+VDD = 1.8
+RELEASE_NS = 10.24
+
+
+def tail_waves(fraction, pd_edge="fall", settled_v=0.5):
+    """PD, pre_p and pre_n of a core deck whose tail current follows fraction(ns after the release)."""
+    time = np.arange(0.0, 100e-9, 10e-12)
+    since = (time - RELEASE_NS * 1e-9) * 1e9
+    high, low = (VDD, 0.0) if pd_edge == "fall" else (0.0, VDD)
+    pd = np.where(since < -0.04, high, np.where(since > 0.04, low, (high + low) / 2 - (high - low) * since / 0.08))
+    level = VDD - settled_v / 2 * np.where(since > 0, fraction(np.clip(since, 0.0, None)), 0.0)
+    return time, pd, level, level.copy()
+
+
+def delayed_rise(start, tau):
+    return lambda since: np.where(since > start, 1 - np.exp(-np.clip(since - start, 0, None) / tau), 0.0)
+
+
+def test_bias_fit_recovers_a_delayed_rise():
+    print("fitting a tail current that starts 2.5 ns after the release and rises with tau 0.8 ns")
+    start, tau, residual = fit_bias(*tail_waves(delayed_rise(2.5, 0.8)), VDD)
+    assert start == pytest.approx(2.5, abs=0.02)
+    assert tau == pytest.approx(0.8, rel=0.03)
+    assert residual < 0.01
+
+
+def test_bias_fit_takes_an_overshoot():
+    print("fitting a tail current that overshoots by 25% and settles over 10 ns")
+    def overshoot(since):
+        return delayed_rise(2.0, 0.3)(since) * (1 + 0.25 * np.exp(-np.clip(since - 2.0, 0, None) / 5.0))
+    start, tau, residual = fit_bias(*tail_waves(overshoot), VDD)
+    assert 1.5 < start < 2.5
+    assert tau < 1.0
+    assert residual < 0.25
+
+
+def test_bias_fit_at_the_edge_of_its_search_fails():
+    print("fitting a tail current that starts 14 ns after the release, past the starts searched")
+    with pytest.raises(FitError, match="edge of its search"):
+        fit_bias(*tail_waves(delayed_rise(14.0, 0.8)), VDD)
+
+
+def test_bias_fit_with_pd_rising_fails():
+    print("fitting with PD rising at the release time in place of falling")
+    with pytest.raises(FitError, match="fall"):
+        fit_bias(*tail_waves(delayed_rise(2.5, 0.8), pd_edge="rise"), VDD)
+
+
+def test_bias_fit_with_no_tail_current_fails():
+    print("fitting loads that never drop")
+    with pytest.raises(FitError, match="no tail current"):
+        fit_bias(*tail_waves(delayed_rise(2.5, 0.8), settled_v=0.0), VDD)
+
+
+def test_bias_fit_of_a_late_start_fails():
+    print("fitting a tail current that starts 20 ns after the release, past the fit span")
+    with pytest.raises(FitError, match="never reaches half"):
+        fit_bias(*tail_waves(delayed_rise(20.0, 0.8)), VDD)
+
+
+def test_bias_fit_with_a_garbled_load_fails():
+    print("fitting with a load voltage that is not a number")
+    time, pd, pre_p, pre_n = tail_waves(delayed_rise(2.5, 0.8))
+    pre_p[2000] = float("nan")
+    with pytest.raises(FitError):
+        fit_bias(time, pd, pre_p, pre_n, VDD)
+
+
+# Wake-up of the release-cycle read
+
+def delay_waves(pd_fall_ns=11.04, dout_rise_ns=16.6, pd_edge="fall"):
+    """A delay bench run with one read of a 1 whose SAE rises at 16.04 ns."""
+    time = np.arange(0.0, 30e-9, 10e-12)
+    ns = time * 1e9
+
+    def step(at, before, after):
+        return np.interp(ns, [at - 0.04, at + 0.04], [before, after])
+
+    pd = step(pd_fall_ns, VDD, 0.0) if pd_edge == "fall" else step(pd_fall_ns, 0.0, VDD)
+    return {
+        "time": time,
+        "v(pd)": pd,
+        "v(sae)": step(16.04, 0.0, VDD),
+        "v(lat_p)": np.full_like(time, VDD),
+        "v(lat_n)": step(16.3, VDD, 0.0),
+        "v(dout)": step(dout_rise_ns, 0.0, VDD),
+    }
+
+
+def release_read(waves):
+    names = {"sae": "v(sae)", "pd": "v(pd)", "dout": "v(dout)", "lat_p": "v(lat_p)", "lat_n": "v(lat_n)"}
+    bench = Bench(waves, names, VDD)
+    return bench, bench.judge(Row(2, 16.0, 1, "read"))
+
+
+def test_wake_of_the_release_cycle_read():
+    print("PD falls at 11.04 ns and DOUT rises at 16.6 ns")
+    bench, read = release_read(delay_waves())
+    assert read.correct
+    assert release_wake(bench, read) == pytest.approx(16.6 - 11.04, abs=1e-3)
+
+
+def test_wake_of_a_wrong_read_is_the_failing_value():
+    print("DOUT never rises in the release cycle")
+    bench, read = release_read(delay_waves(dout_rise_ns=40.0))
+    assert not read.correct
+    assert release_wake(bench, read) == FAILING_NS
+
+
+def test_wake_with_pd_rising_fails():
+    print("PD rises at 11.04 ns in place of falling")
+    bench, read = release_read(delay_waves(pd_edge="rise"))
+    with pytest.raises(Error, match="PD does not fall"):
+        release_wake(bench, read)
+
+
+def test_wake_of_a_read_after_the_release_cycle_fails():
+    print("PD falls at 1.04 ns, a whole cycle before the read")
+    bench, read = release_read(delay_waves(pd_fall_ns=1.04))
+    with pytest.raises(Error, match="not in the release cycle"):
+        release_wake(bench, read)
+
+
+def test_wake_without_pd_fails():
+    print("a raw file with no PD vector")
+    waves = delay_waves()
+    del waves["v(pd)"]
+    with pytest.raises(RawFileError, match="no vector v\\(pd\\)"):
+        release_read(waves)
+
+
+def test_model_wake_is_its_first_read_after_five_nanoseconds(tmp_path):
+    print("running the model testbench in Icarus with the default parameters")
+    rise, fall, wake, failures = run_model({}, tmp_path, VDD)
+    assert failures == 0
+    assert 0.0 < rise < 2.0 and 0.0 < fall < 2.0
+    assert wake == pytest.approx(rise + 5.0, abs=2e-3)
