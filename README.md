@@ -112,7 +112,7 @@ The benches are plain ngspice decks in `benches/`. The macro's benches (wake_rea
 | offset | Python bisection on the split, one ngspice process a sample (`ragsensewake/offset.py` with `benches/offset.cir`) | offset_mv |
 | standby | PD held from a settled operating point with CLK running, VDD and IREF currents over whole cycles, then a wake-up and two reads | idd_na, i_vdd_na, i_iref_na, iref_pin_max, ready_pd_mv, ready_frac, wake_ns, errors |
 | energy | Wakes, writes four cells, then twelve reads at 100 MHz; energy over the last ten | energy_pj, errors |
-| model_check | Fits the model at the corner from block simulations, runs it in Icarus at 60 mV and runs the delay bench itself (`ragsensewake/model_check.py`, see Model below) | the fitted parameters, model_delay_ns, transistor_delay_ns, delay_error_pct |
+| model_check | Fits the model at the corner from block simulations, runs it in Icarus on the delay bench's protocol and runs the delay bench itself (`ragsensewake/model_check.py`, see Model below) | the fitted parameters, model_delay_ns, transistor_delay_ns, delay_error_pct, model_wake_ns, transistor_wake_ns, wake_error_pct |
 | logic_bench | Self-checking Icarus testbenches of the sequencer (`rtl/wake_seq_tb.sv`) and of the model around it (`rtl/sa_model_tb.sv`), each with a reset test that fails on any unknown output | failures |
 | logic_flow | The sequencer's OpenROAD flow and its timing at the slow and fast corners (`flow/run.sh`, see Sequencer below) | setup_slack_ns, hold_slack_ns, route_violations |
 | core_decision | sa_core alone (configuration signoff/sa_core.toml), fed from the real sa_bias and sa_ctrl's latch-clock edge, with a 60 mV input of each polarity | decision_ns, errors |
@@ -131,7 +131,7 @@ The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and read
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt draws the sequencer's rail header as a standard-VT pfet_01v8 and must fail power_down_current; sync_reset gives the sequencer a synchronous reset and must fail logic_bench; latch_clock_driver_long draws the pull-up of sa_ctrl's latch clock driver 1.5 um long in place of 0.15 um and must fail model_sense_delay; the model is fitted from that block, so model_delay follows the fault and can't catch it. pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS.
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt draws the sequencer's rail header as a standard-VT pfet_01v8 and must fail power_down_current; sync_reset gives the sequencer a synchronous reset and must fail logic_bench; latch_clock_driver_long draws the pull-up of sa_ctrl's latch clock driver 1.5 um long in place of 0.15 um and must fail model_sense_delay. The model is fitted from that block, so model_delay and model_wake follow the fault wherever the transistors still read. Run by hand on a patched copy of the tree with `signoff sim` of model_check, the fault gave a model delay of 2.588 ns at ss_cold and 85 C, where the transistors' release-cycle read also made no StrongARM decision within 2 ns of SAE, and 1.665 ns at tt and 1.199 ns at ff_hot (85 C) with both of those rows met. pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS.
 
 ## Sequencer
 
@@ -215,11 +215,13 @@ The macro's benches with this netlist, each a `signoff sim` of one bench at one 
 
 ## Model
 
-`rtl/sa_model.sv` is a real-number SystemVerilog model of the sense path and its power-down state, with the same pins as the macro (BL and BLB as reals in volts, and the supply current as a real output, idd_a). The sequencer sits inside it as its RTL, and its outputs are unknown while PD is high, as on the switched rail, so the model's isolation gates matter as they do on transistors. A read at a split v takes
+`rtl/sa_model.sv` is a real-number SystemVerilog model of the sense path and its power-down state, with the same pins as the macro (BL and BLB as reals in volts, and the supply current as a real output, idd_a). The sequencer sits inside it as its RTL, with WAKE_CYCLES of 0 as in the macro, and its outputs are unknown while PD is high, as on the switched rail, so the model's isolation gates matter as they do on transistors.
 
-t = t_ctrl + t0 + tau_r ln(v_sat / (v_sat tanh(A |v| / v_sat))) + t_out,
+The model reads in the release cycle, as the macro does. Its sequencer reset comes free T_RELEASE_NS after PD falls, and from then on the latch clock follows SAE after T_CTRL_NS, because sa_ctrl gates it with SEQ_RST_N. READY does not gate it. READY rises at the falling CLK edge of the release cycle and only informs the controller. A read at a split v takes
 
-where the preamplifier's gain A is scaled by the bias, which settles with tau_bias after PD falls, and the preamplifier's output follows the split with the pole tau_pre. Every parameter is a named value with its unit, and its default is the fit at tt, 1.80 V and 27 C.
+t = t_ctrl + t0 + tau_r ln(v_sat / (v_sat tanh(A b |v| / v_sat))) + t_out,
+
+where the preamplifier's output follows the split with the pole tau_pre, and its gain A is scaled by the bias term b, the tail current over its settled value. b is 0 until T_BIAS_START_NS after PD falls and then rises as 1 - exp(-(t - T_BIAS_START_NS) / TAU_BIAS_NS). Every parameter is a named value with its unit, and its default is the fit at tt, 1.80 V and 27 C.
 
 | Parameter | Meaning | Fitted from |
 |---|---|---|
@@ -228,10 +230,47 @@ where the preamplifier's gain A is scaled by the bias, which settles with tau_bi
 | T0_NS, TAU_REGEN_NS, V_SAT_V | StrongARM decision with its input pair fully steered, regeneration time constant, input imbalance at which the pair steers fully | the extracted core's decision time at splits of 10, 15, 20 and 30 mV of each polarity, between its own bias, control and output latch (`benches/model_core.cir`) |
 | T_CTRL_NS | SAE pin to the latch clock | sa_ctrl in the same deck |
 | T_OUT_RISE_NS, T_OUT_FALL_NS | output latch, set or reset input to DOUT | sa_srlatch alone in the same deck, from bench edges |
-| TAU_BIAS_NS, T_RELEASE_NS | bias settling and sequencer reset release after PD falls | VBN and SEQ_RST_N in the same deck |
+| T_RELEASE_NS | sequencer reset release after PD falls | SEQ_RST_N in the same deck |
+| T_BIAS_START_NS, TAU_BIAS_NS | start of the preamplifier's tail current after PD falls, and its rise | the preamplifier's loads in the same deck |
 | I_ACTIVE_UA, I_PD_NA | supply current awake and in power-down | VDD and IREF in the same deck; the standby bench at ff_hot |
 
-The decision time is taken as the output latch sees it: clock to DOUT, less the output latch's own delay, because at small splits both StrongARM outputs fall together before they part (`doc/notes/model-latch-steering.md`). The bench model_check (`python3 -m ragsensewake.model_check`) runs those decks through signoff's header and netlist at the corner in hand, with sa_core from its layout, fits the parameters away from 60 mV, runs `rtl/model_check_tb.sv` in Icarus with them at a 60 mV split, and runs the delay bench itself at 60 mV. It prints the fit, each polarity's delay, model_delay_ns and transistor_delay_ns (the slower polarity of each) and delay_error_pct (the worse polarity). A fit that fails, a decision missing from a deck, or a model run that prints no delay stops it with an error. model_delay holds delay_error_pct to 15% and model_sense_delay the model's own delay to 2 ns, both at every corner and at -40 C and 85 C.
+The decision time is taken as the output latch sees it: clock to DOUT, less the output latch's own delay, because at small splits both StrongARM outputs fall together before they part (`doc/notes/model-latch-steering.md`).
+
+The tail current is taken at the preamplifier's loads as 2 VDD - pre_p - pre_n, over its mean in the 0.9 ns before the deck's last SAE. T_BIAS_START_NS and TAU_BIAS_NS are fitted to it by least squares over the 15 ns after PD's fall, with the start searched over the first 7.5 ns. On transistors this current is not a clean exponential. It stays near zero for the first 2 to 4 ns, ramps within about 2 ns, then sits up to 28% above its settled value (ff_hot, 85 C) or about 20% below it (ss_cold, 85 C), and settles over some 10 ns. The model leaves that excursion out. At 60 mV the StrongARM's input is already close to full steering (A v is 1.6 to 3 times v_sat), so an excess current changes the delay little, and at ss_cold the fit's slower rise (TAU_BIAS_NS of about 2 ns) keeps b low at the release-cycle read, as on transistors. The fit stops with an error when the current never reaches half its settled value within the 15 ns, when the search ends on its edge, or when the rms residual exceeds 25% of the settled value. In the runs below the residual was 2.3% at ss_cold, -40 C, and 16.0% at ff_hot, 85 C, and the fit put the start at 1.96 to 3.98 ns and TAU_BIAS_NS at 0.28 to 2.23 ns.
+
+The bench model_check (`python3 -m ragsensewake.model_check`) runs those decks through signoff's header and netlist at the corner in hand, with sa_core from its layout, and fits the parameters away from 60 mV. It then runs `rtl/model_check_tb.sv` in Icarus with them and runs the delay bench itself, both on the delay bench's protocol. PD falls 1.0 ns after rising edge E0, a read of 1 at a 60 mV split has its SAE at 6.0 ns of that release cycle and flips DOUT up from its power-down level, and a read of 0 follows in the next cycle. model_check prints:
+
+| Figure | Meaning |
+|---|---|
+| the fitted parameters | one line each, in lower case |
+| model_rise_ns, model_fall_ns, transistor_rise_ns, transistor_fall_ns | SAE to DOUT's 50% crossing for each polarity |
+| model_delay_ns, transistor_delay_ns | the slower polarity of each |
+| delay_error_pct | the worse polarity's difference over the transistors' delay |
+| model_wake_ns, transistor_wake_ns | PD's fall to DOUT's 50% crossing in the release-cycle read |
+| wake_error_pct | the difference of the two wake-ups over the transistors' |
+
+A fit that fails, a decision missing from a deck, a model run that prints no delay or wake-up, or a delay bench whose first read is not in the release cycle stops it with an error. A wrong transistor read is printed as 1000 ns. Three rows judge it, each at every corner and at -40 C and 85 C:
+
+| Row | Figure | Limit |
+|---|---|---|
+| model_delay | delay_error_pct | at most 15% |
+| model_sense_delay | model_delay_ns | at most 2 ns |
+| model_wake | wake_error_pct | at most 15% |
+
+Both wake-ups contain the same 5.0 ns from PD's fall to SAE, so wake_error_pct is only a sixth to a twelfth of the release-cycle read's own delay error, which model_delay judges on its own.
+
+These figures come from `signoff sim signoff/ragsensewake.toml model_check --corner CORNER --at temp=-40,85` on 2026-12-25, one corner at a time. The model columns come from the model, and the transistor columns from the extracted core with the blocks around it from their schematics. sf_cold and fs_hot were not run for this table.
+
+| Corner | Temp | model_delay_ns | transistor_delay_ns | delay_error_pct | model_wake_ns | transistor_wake_ns | wake_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt | -40 C | 0.676 | 0.6563 | 2.999 | 5.600 | 5.5860 | 0.251 |
+| tt | 85 C | 0.757 | 0.7322 | 3.381 | 5.679 | 5.6681 | 0.192 |
+| ss_cold | -40 C | 1.081 | 1.0557 | 2.622 | 6.008 | 5.9823 | 0.429 |
+| ss_cold | 85 C | 1.110 | 1.0787 | 2.901 | 6.003 | 5.9836 | 0.325 |
+| ff_hot | -40 C | 0.518 | 0.5036 | 3.321 | 5.467 | 5.4521 | 0.273 |
+| ff_hot | 85 C | 0.598 | 0.5794 | 3.212 | 5.545 | 5.5297 | 0.276 |
+
+`make model-check CORNER=ff` runs it at one corner. The logic bench wraps the sequencer in the model (`rtl/sa_model_tb.sv`). It checks that SAE in power-down and SAE before the reset release leave the latch clock low, and that SAE after the release clocks the latch before READY rises. It then releases PD at 1.0 ns and at 0.1 ns after an edge, checks that READY rises at the falling edge of the release cycle, that the read of that cycle settles DOUT before E1, and the reads that follow. Its reset test fails on any unknown output.
 
 ## Python
 
