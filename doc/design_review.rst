@@ -240,8 +240,7 @@ whole macro drawn and the self-timed read come later, so the cases that wait for
      - serious
      - sa_ctrl gates the latch clock with SAE, PD and the sequencer's reset release (SEQ_RST_N), never
        with READY. READY rises at the falling CLK edge of the release cycle, is budgeted to reach the pin
-       before E1, and only informs the controller. The bias's start-up clamp is timed from PD's fall
-       inside sa_bias, not by a clock edge.
+       before E1, and only informs the controller. No part of the bias start waits for a clock edge.
      - sense_delay and mismatch_read on the release-cycle read; logic_setup_slack, with ready timed to
        reach sa_ctrl by 9 ns so that the pin follows before E1.
    * - L11
@@ -251,13 +250,15 @@ whole macro drawn and the self-timed read come later, so the cases that wait for
        IREF pin's 26 to 45 fC already lift.
      - serious
      - The tail current itself is budgeted, within 2% of its settled value 4.5 ns after PD's fall at
-       1.62 and 1.98 V. The reference switch is a wider pfet_01v8_hvt (w=4), and a start-up clamp, a
-       replica of the diode stack, shares the IREF pin for the first 2.5 to 4 ns after PD's fall and
-       takes part of the pin's charge away. The 2% budget is not met. In ``signoff sim`` runs of
-       bias_start at the six corners on commit 707eaa4 (extracted core), the tail is within 2% only at
-       ff_hot, 1.62 V, and is 3.8 to 54% off elsewhere. At the same time the bench reference's own output
-       is 14 to 27% above its settled value at 1.98 V, and at 1.62 V it ranges from 29% below (ss_cold)
-       to 12% above (ff_hot).
+       1.62 and 1.98 V. The budget is not met, and no fix was kept. A start-up clamp (a replica of the
+       diode stack sharing the IREF pin for a pulse timed from PD's fall) took part of the pin's charge
+       away, but the tail then still rose while the split drivers released the pair, and the release-cycle
+       split at SAE fell below 58 mV in up to 14 of 60 mismatch samples at ss_cold and sf_cold. The built
+       bias has a wider reference switch (pfet_01v8_hvt, w=4) and a stronger PD buffer, so the tail rises
+       within about 1 ns and settles from above, which leaves the split intact. The current that enters
+       IREF is itself far from its settled value at 4.5 ns, because the bench reference's output mirror
+       leaves triode at the release. The three attempts and their figures are in
+       doc/notes/bias-start-reference.md.
      - The stretch row bias_start, which gates nothing and is missed at most corners (the datasheet
        tabulates it from the CI run named in the README); offset_sigma and offset_systematic on the
        release-cycle read; the tail current in the datasheet's wake-up plot.

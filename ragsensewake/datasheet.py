@@ -1213,11 +1213,12 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     row = by_name["bias_start"]
     supplies = sorted({vdd for _, vdd in starts})
     within = sum(tail <= row.high for tail, _ in starts.values())
-    add(f"When PD falls, the IREF pin, which rested at VDD while it was open, empties its charge onto VBC. For "
-        f"the first 2.5 to 4 ns a start-up clamp in sa_bias, a replica of the diode stack, shares the pin and "
-        f"takes part of that charge away. The bias_start bench releases PD 1.0 ns after E0, only precharges "
+    add(f"When PD falls, the IREF pin, which rested at VDD while it was open, empties its charge onto VBC "
+        f"through the 4 um reference switch, and the bench reference's output mirror, which sat in triode, "
+        f"gives up charge of its own. The tail therefore rises within about 1 ns and then settles from above. "
+        f"The bias_start bench releases PD 1.0 ns after E0, only precharges "
         f"after that, and compares two currents {TAIL_BUDGET * 1e9:g} ns after PD's fall with their values at "
-        f"the end of the run: the tail current, seen at the loads, and the bench reference's own output. The "
+        f"the end of the run: the tail current, seen at the loads, and the current that enters IREF. The "
         f"stretch row bias_start asks for the tail within {number(row.high)}% at every corner at "
         f"{' and '.join(f'{vdd:g} V' for vdd in supplies)}, and it is within that at {within} of the "
         f"{len(starts)} points (extracted, {run.label}).")
