@@ -18,9 +18,9 @@ set_timing_derate -late 1.05
 # extracted, this flow's netlist on VDDS), with PD launched pd_measured after the edge.
 # The slews are the 20 to 80% rise of seq_rst_n in the same two runs' waveforms. seq_rst_n
 # also drives the latch clock gate in sa_ctrl, which slows its edge.
-set release_slow 1.513
-set release_fast 0.798
-set release_slew_slow 0.333
+set release_slow 0.815
+set release_fast 0.517
+set release_slew_slow 0.332
 set release_slew_fast 0.165
 set pd_measured 0.1
 

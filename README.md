@@ -181,11 +181,11 @@ At WAKE_CYCLES of 0 the sequencer has no register-to-register path. Its timed pa
 | Port | Constraint | Reason |
 |---|---|---|
 | clk | 10 ns period, 80 ps edges | the benches' clock |
-| rst_n | input delay 2.084 ns max and 0.655 ns min, 20 to 80% rise 0.19 ns max and 0.10 ns min | release of the VDDS detector in sa_ctrl (below) |
+| rst_n | input delay 1.715 ns max and 0.517 ns min, 20 to 80% rise 0.332 ns max and 0.165 ns min | release of the VDDS detector in sa_ctrl (below) |
 | ready | at sa_ctrl's input within 9.0 ns of the edge, 4 fF load | sa_ctrl's isolation stage and the READY pin need the rest of the cycle before E1 |
 | pch_hold | at sa_ctrl's input within 1.5 ns of the edge, 4 fF load, only where a register drives it (WAKE_CYCLES of 1 or more) | the precharge phase ends at 2 ns |
 
-The standby bench prints release_ns, the time from the CLK edge that launched PD's fall to the rise of seq_rst_n. With the previous flow netlist on VDDS (clkdlybuf4s15_1 port buffers) it read 1.284 ns at ss_cold and 0.755 ns at ff_hot (`signoff sim` of standby on the extracted core), with PD launched 0.2 ns after the edge. PD may come 0.1 to 1.0 ns after the edge, so the input delay runs from 0.755 - 0.1 to 1.284 + 0.8 ns. The slews come from the same two runs' decks, rerun by hand in ngspice with a 20 to 80% measure of seq_rst_n added. These figures are named values at the top of the release constraints in the SDC, to be replaced when the release is measured again. With this netlist the standby bench prints 1.263 ns at ss_cold and 0.738 ns at ff_hot (table below), which the SDC does not use yet.
+The standby bench prints release_ns, the time from the CLK edge that launched PD's fall to the rise of seq_rst_n. With PD launched 0.1 ns after the edge, the start of the launch window, it reads 0.815 ns at ss_cold and 0.517 ns at ff_hot (`signoff sim` of standby on 2026-12-25, sa_core extracted, this netlist on VDDS). PD may come up to 1.0 ns after the edge, so the input delay runs from 0.517 to 0.815 + 0.9 ns. The slews are the 20 to 80% rise of seq_rst_n in the same two runs' waveforms, 0.332 and 0.165 ns, slower than a bare inverter's because seq_rst_n also drives the latch-clock gate in sa_ctrl. These figures are named values at the top of the release constraints in the SDC.
 
 The bench logic_flow (`bash flow/run.sh`) runs the flow as above, then times `6_final.odb` in OpenROAD at each corner alone. Each session extracts the routed wires with OpenRCX from the kit's max (slow) or min (fast) calibre rules, reads the SDC, and has recovery and removal checks switched on (`sta_recovery_removal_checks_enabled`). The bench prints each check of the reset pins and the outputs, then setup_slack_ns and hold_slack_ns, each the worse corner with recovery and removal included, and route_violations, the markers in the detailed router's report `5_route_drc.rpt`. An output whose only driver is the HI or LO pin of the platform's tie cell (conb_1) is printed as constant, with its value and tie cell, and is not timed. Reports and logs are in `build/flow/timing/`. The bench exits with an error when the flow stops, a report is missing, or a reset pin or any other output is not timed both ways at a corner, so an infinite slack never passes.
 
@@ -193,13 +193,13 @@ Slacks in ns from `signoff sim signoff/ragsensewake.toml logic_flow` on 2026-12-
 
 | Check | slow | fast |
 |---|---|---|
-| rst_n recovery | 3.308 | 3.059 |
-| rst_n removal | 4.931 | 5.427 |
+| rst_n recovery | 3.630 | 3.432 |
+| rst_n removal | 4.818 | 5.290 |
 | ready setup | 2.999 | 3.658 |
 | ready hold | 5.811 | 5.270 |
 | pch_hold | constant 0, tie cell `_4__1` | constant 0, tie cell `_4__1` |
 
-It printed setup_slack_ns = 2.9992, hold_slack_ns = 4.9306 and route_violations = 0. Run by hand with `bash flow/run.sh` on a copy of the same tree, the flow at WAKE_CYCLES of 1 meets every check (setup 0.4376 ns, hold 0.1560 ns, 0 violations), and at WAKE_CYCLES of 3 pch_hold misses its 1.5 ns by 0.028 ns at the slow corner.
+It printed setup_slack_ns = 2.9992, hold_slack_ns = 4.818 and route_violations = 0. Run by hand with `bash flow/run.sh` on a copy of an earlier tree (release figures 1.284 and 0.755 ns), the flow at WAKE_CYCLES of 1 meets every check (setup 0.4376 ns, hold 0.1560 ns, 0 violations), and at WAKE_CYCLES of 3 pch_hold misses its 1.5 ns by 0.028 ns at the slow corner.
 
 The final GDS was checked by hand on 2026-12-25 with Magic's full rules (the kit's magicrc, `drc style drc(full)`, `drc check` over the whole block, then `drc count` and `drc listall why`). Magic finds no error, in the block's own routing or inside any cell it places:
 
