@@ -110,6 +110,10 @@ The first read after a power-down can be the read of the release cycle, the cycl
 | DOUT valid | 7.2 ns at the latest |
 | READY at the pin | before E1 |
 
+## Bias start
+
+When PD falls, the IREF pin, which rests at VDD while the reference is opened, empties its 50 fF onto VBC through a 4 um pfet_01v8_hvt switch, and a 4 um pull-up drives PDI_B, so the precharge, the footer and the bias come on within about 0.5 ns of the release at ss_cold. The tail current rises within about 1 ns and then settles from above. That order matters for the release-cycle read: while the tail falls, the preamplifier's Miller charge widens the floating split, whereas a tail that is still rising narrows it. The bench bias_start prints the tail current's error 4.5 ns after PD's fall (seen at the preamplifier's loads) and the error of the current entering IREF at the same time. The plan's budget of 2% is a stretch row of the project and is not met. A start-up clamp that took part of the pin's charge away brought the tail closer to 2% at 4.5 ns, but it left the tail rising when the split drivers released the pair, and mismatch samples then read the release-cycle split below 58 mV. It was taken out again (`doc/notes/bias-start-reference.md`).
+
 ## Benches
 
 The benches are plain ngspice decks in `benches/`. The macro's benches (wake_read, delay, offset, standby, standby_breakdown, energy, bias_start) are written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent. Edit the plan there and run `python3 benches/make_decks.py`. core_decision, the model's block decks (`model_preamp.cir`, `model_core.cir`) and the datasheet's decks (`input_cap.sp`, `preamp_noise.sp`, `wake_trace.sp`) are written by hand. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. In the macro's benches the bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
@@ -288,4 +292,4 @@ The package `ragsensewake/` holds the measurement code (crossings with their edg
 
 ## Open items
 
-`signoff/pending` holds what is not met or not settled: the stretch row wake_up_stretch, printed only, and a kickback figure of the datasheet's split sweep (0.416 mV at a 10 mV split, ff_hot, 85 C) that signoff reads as lacking its unit prefix. `make test` prints it.
+`signoff/pending` holds what is not met or not settled. Today that is the project's stretch row bias_start, printed only: the tail current 4.5 ns after PD's fall is far from the 2% of its settled value that the plan budgets, because the current entering IREF from the bench reference is itself far from its settled value then (see Bias start). `make test` prints the list.
