@@ -305,8 +305,11 @@ whole macro drawn and the self-timed read come later, so the cases that wait for
        off precharge pull-ups leak more than the cells' access devices, and that holding the pair low
        would draw about 19 nA at ff_hot.
      - minor
-     - The restore case is one line low, because PD is entered right after a write.
-     - wake_read, as in L12.
+     - The restore case is one line low, because PD is entered right after a write. The operating point
+       of the power-down state does not bear the review out: with PD held from the start, the floating
+       pair settles near 0.35 to 0.4 V on both lines, so the benches that start there (delay, offset,
+       standby) restore a pair that sagged on both lines within the release cycle's precharge.
+     - wake_read, as in L12; the release-cycle reads of delay, offset and standby.
    * - L17
      - A replica bitline loaded with the column's 20 fF alone runs about 2.7 times fast against a main
        line that also carries the macro's 34.5 fF of input capacitance, so a 100 mV design split lands near
