@@ -30,7 +30,9 @@ V_SAT_GRID = np.geomspace(0.02, 2.0, 241)
 BIAS_FIT_NS = 15.0
 BIAS_SETTLED_SPAN = (95.0e-9, 95.9e-9)
 BIAS_STEP_NS = 0.02
-BIAS_TAU_GRID = np.geomspace(0.05, 10.0, 241)
+BIAS_START_STEP_NS = 0.05
+BIAS_TAU_GRID = np.geomspace(0.05, 10.0, 81)
+EXCESS_TAU_GRID = np.geomspace(0.5, 50.0, 41)
 BIAS_RESIDUAL = 0.25
 
 
@@ -168,8 +170,9 @@ def fit_regeneration(splits, decisions, gain):
 
 
 def fit_bias(time, pd, pre_p, pre_n, vdd):
-    """Start (ns), rise time constant (ns) and rms residual of the preamplifier's tail current
-    after PD falls, fitted as 0 before the start and 1 - exp(-(t - start) / tau) after it.
+    """Start (ns), rise time constant (ns), excess (fraction), its decay (ns) and the rms residual of
+    the preamplifier's tail current after PD falls, fitted as 0 before the start and
+    (1 - exp(-x / tau)) (1 + excess exp(-x / tau_e)) after it, x being the time since the start.
     The current is taken at the loads, 2 VDD - pre_p - pre_n, over its settled value."""
     try:
         released = crossing(time, pd, vdd / 2, "fall")
@@ -185,27 +188,35 @@ def fit_bias(time, pd, pre_p, pre_n, vdd):
     # Resample the fraction on a uniform grid
     since = np.arange(0.0, BIAS_FIT_NS + BIAS_STEP_NS / 2, BIAS_STEP_NS)
     fraction = np.interp(since, (span - released) * 1e9, values / settled)
+    if not np.all(np.isfinite(fraction)):
+        raise FitError("the tail current after the release is not a finite waveform")
     if not np.any(fraction >= 0.5):
         raise FitError(f"the tail current never reaches half its settled value within {BIAS_FIT_NS:g} ns of the release")
 
-    # Search the start, and the time constant for each start
+    # Search the start and both time constants; the excess is linear in the rest, so solve it
     best = None
-    for start in since[since < BIAS_FIT_NS / 2]:
+    for start in np.arange(0.0, BIAS_FIT_NS / 2, BIAS_START_STEP_NS):
         running = np.clip(since - start, 0.0, None)
-        shapes = 1.0 - np.exp(-running[None, :] / BIAS_TAU_GRID[:, None])
-        errors = np.mean((shapes - fraction[None, :]) ** 2, axis=1)
-        index = int(np.argmin(errors))
-        if best is None or errors[index] < best[0]:
-            best = (float(errors[index]), float(start), index)
-    error, start, index = best
+        rises = 1.0 - np.exp(-running[None, :] / BIAS_TAU_GRID[:, None])
+        shifted = np.exp(-running[None, :] / EXCESS_TAU_GRID[:, None]) * (running > 0)
+        basis = rises[:, None, :] * shifted[None, :, :]
+        target = fraction[None, None, :] - rises[:, None, :]
+        norm = np.sum(basis * basis, axis=2)
+        excess = np.divide(np.sum(basis * target, axis=2), norm, out=np.zeros_like(norm), where=norm > 0)
+        errors = np.mean((target - excess[:, :, None] * basis) ** 2, axis=2)
+        rise_index, decay_index = np.unravel_index(int(np.argmin(errors)), errors.shape)
+        error = float(errors[rise_index, decay_index])
+        if best is None or error < best[0]:
+            best = (error, float(start), rise_index, decay_index, float(excess[rise_index, decay_index]))
+    error, start, rise_index, decay_index, excess = best
     residual = math.sqrt(error)
-    if index in (0, len(BIAS_TAU_GRID) - 1) or start >= BIAS_FIT_NS / 2 - BIAS_STEP_NS:
+    if rise_index in (0, len(BIAS_TAU_GRID) - 1) or start >= BIAS_FIT_NS / 2 - BIAS_START_STEP_NS:
         raise FitError(f"the tail current's fit ends on the edge of its search (start {start:.2f} ns, "
-                       f"tau {BIAS_TAU_GRID[index]:.3f} ns)")
+                       f"tau {BIAS_TAU_GRID[rise_index]:.3f} ns)")
     if residual > BIAS_RESIDUAL:
         raise FitError(f"the tail current's fit misses by {residual * 100:.1f}% rms of its settled value, "
                        f"more than {BIAS_RESIDUAL * 100:g}%")
-    return start, float(BIAS_TAU_GRID[index]), residual
+    return start, float(BIAS_TAU_GRID[rise_index]), excess, float(EXCESS_TAU_GRID[decay_index]), residual
 
 
 def fit_core(header, netlist, directory, vdd, gain):
@@ -231,9 +242,10 @@ def fit_core(header, netlist, directory, vdd, gain):
     # Fit the tail current and time the reset release after PD falls
     time = raw.vector(waves, "time")
     pd = raw.vector(waves, "v(pd)")
-    bias_start_ns, tau_bias_ns, bias_residual = fit_bias(time, pd, raw.vector(waves, "v(xcore.pre_p)"),
-                                                         raw.vector(waves, "v(xcore.pre_n)"), vdd)
+    bias_start_ns, tau_bias_ns, excess, tau_excess_ns, bias_residual = fit_bias(
+        time, pd, raw.vector(waves, "v(xcore.pre_p)"), raw.vector(waves, "v(xcore.pre_n)"), vdd)
     report(f"fit: tail current from {bias_start_ns:.2f} ns after the release, tau {tau_bias_ns:.4f} ns, "
+           f"excess {excess * 100:+.1f}% decaying with {tau_excess_ns:.2f} ns, "
            f"rms residual {bias_residual * 100:.1f}% of its settled value")
     try:
         released = crossing(time, pd, vdd / 2, "fall")
@@ -257,6 +269,8 @@ def fit_core(header, netlist, directory, vdd, gain):
         "T_RELEASE_NS": (reset_up - released) * 1e9,
         "T_BIAS_START_NS": bias_start_ns,
         "TAU_BIAS_NS": tau_bias_ns,
+        "BIAS_EXCESS": excess,
+        "TAU_EXCESS_NS": tau_excess_ns,
         "I_ACTIVE_UA": active_ua,
     }
 

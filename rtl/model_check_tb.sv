@@ -14,8 +14,10 @@ module model_check_tb #(
   parameter real T_OUT_RISE_NS   = 0.171,
   parameter real T_OUT_FALL_NS   = 0.249,
   parameter real T_RELEASE_NS    = 0.67,
-  parameter real T_BIAS_START_NS = 2.32,
-  parameter real TAU_BIAS_NS     = 0.65,
+  parameter real T_BIAS_START_NS = 1.70,
+  parameter real TAU_BIAS_NS     = 1.20,
+  parameter real BIAS_EXCESS     = 1.33,
+  parameter real TAU_EXCESS_NS   = 4.46,
   parameter real I_ACTIVE_UA     = 62.1
 );
 
@@ -46,6 +48,7 @@ module model_check_tb #(
     .GAIN(GAIN), .TAU_PRE_NS(TAU_PRE_NS), .T0_NS(T0_NS), .TAU_REGEN_NS(TAU_REGEN_NS), .V_SAT_V(V_SAT_V),
     .T_CTRL_NS(T_CTRL_NS), .T_OUT_RISE_NS(T_OUT_RISE_NS), .T_OUT_FALL_NS(T_OUT_FALL_NS),
     .T_RELEASE_NS(T_RELEASE_NS), .T_BIAS_START_NS(T_BIAS_START_NS), .TAU_BIAS_NS(TAU_BIAS_NS),
+    .BIAS_EXCESS(BIAS_EXCESS), .TAU_EXCESS_NS(TAU_EXCESS_NS),
     .I_ACTIVE_UA(I_ACTIVE_UA)
   ) dut (.*);
 

@@ -22,8 +22,10 @@ module sa_model #(
 
   // release from power-down
   parameter real T_RELEASE_NS    = 0.67,   // PD fall to the sequencer's reset release
-  parameter real T_BIAS_START_NS = 2.32,   // PD fall to the start of the preamplifier's tail current
-  parameter real TAU_BIAS_NS     = 0.65,   // rise of the tail current from its start
+  parameter real T_BIAS_START_NS = 1.70,   // PD fall to the start of the preamplifier's tail current
+  parameter real TAU_BIAS_NS     = 1.20,   // rise of the tail current from its start
+  parameter real BIAS_EXCESS     = 1.33,   // tail current's excess over its settled value, as a fraction, at its start
+  parameter real TAU_EXCESS_NS   = 4.46,   // decay of that excess
   parameter real I_ACTIVE_UA     = 62.1,   // VDD and IREF while awake, between reads
   parameter real I_PD_NA         = 1.19,   // power-down current at ff_hot
 
@@ -76,9 +78,8 @@ module sa_model #(
   // Supply current
   assign idd_a = pd ? I_PD_NA * 1.0e-9 : I_ACTIVE_UA * 1.0e-6;
 
-  // Bias: the tail current starts late after PD falls, then rises exponentially
-  // The transistors' excursion of up to 30% after the ramp is left out, because at the judged
-  // split the latch input is already close to full steering.
+  // Bias: the tail current starts late after PD falls, rises exponentially and carries an
+  // excess that decays, b = (1 - exp(-x / tau_b)) (1 + e exp(-x / tau_e)) with x from its start
   always @(negedge pd) released_at = $realtime;
 
   function automatic real bias_fraction(input real now);
@@ -86,7 +87,7 @@ module sa_model #(
     if (pd !== 1'b0) return 0.0;
     running = now - released_at - T_BIAS_START_NS;
     if (running <= 0.0) return 0.0;
-    return 1.0 - $exp(-running / TAU_BIAS_NS);
+    return (1.0 - $exp(-running / TAU_BIAS_NS)) * (1.0 + BIAS_EXCESS * $exp(-running / TAU_EXCESS_NS));
   endfunction
 
   // Preamplifier: one pole on the bitline difference, gain scaled by the bias

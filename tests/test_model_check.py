@@ -103,9 +103,10 @@ def delayed_rise(start, tau):
 
 def test_bias_fit_recovers_a_delayed_rise():
     print("fitting a tail current that starts 2.5 ns after the release and rises with tau 0.8 ns")
-    start, tau, residual = fit_bias(*tail_waves(delayed_rise(2.5, 0.8)), VDD)
-    assert start == pytest.approx(2.5, abs=0.02)
-    assert tau == pytest.approx(0.8, rel=0.03)
+    start, tau, excess, _, residual = fit_bias(*tail_waves(delayed_rise(2.5, 0.8)), VDD)
+    assert start == pytest.approx(2.5, abs=0.05)
+    assert tau == pytest.approx(0.8, rel=0.08)
+    assert abs(excess) < 0.02
     assert residual < 0.01
 
 
@@ -113,10 +114,22 @@ def test_bias_fit_takes_an_overshoot():
     print("fitting a tail current that overshoots by 25% and settles over 10 ns")
     def overshoot(since):
         return delayed_rise(2.0, 0.3)(since) * (1 + 0.25 * np.exp(-np.clip(since - 2.0, 0, None) / 5.0))
-    start, tau, residual = fit_bias(*tail_waves(overshoot), VDD)
-    assert 1.5 < start < 2.5
-    assert tau < 1.0
-    assert residual < 0.25
+    start, tau, excess, tau_excess, residual = fit_bias(*tail_waves(overshoot), VDD)
+    assert start == pytest.approx(2.0, abs=0.1)
+    assert tau == pytest.approx(0.3, rel=0.15)
+    assert excess == pytest.approx(0.25, abs=0.03)
+    assert tau_excess == pytest.approx(5.0, rel=0.15)
+    assert residual < 0.01
+
+
+def test_bias_fit_takes_an_undershoot():
+    print("fitting a tail current that comes up 40% short and recovers over 3 ns")
+    def undershoot(since):
+        return delayed_rise(1.0, 0.5)(since) * (1 - 0.4 * np.exp(-np.clip(since - 1.0, 0, None) / 3.0))
+    _, _, excess, tau_excess, residual = fit_bias(*tail_waves(undershoot), VDD)
+    assert excess == pytest.approx(-0.4, abs=0.05)
+    assert tau_excess == pytest.approx(3.0, rel=0.15)
+    assert residual < 0.01
 
 
 def test_bias_fit_at_the_edge_of_its_search_fails():

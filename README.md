@@ -235,7 +235,7 @@ The model reads in the release cycle, as the macro does. Its sequencer reset com
 
 t = t_ctrl + t0 + tau_r ln(v_sat / (v_sat tanh(A b |v| / v_sat))) + t_out,
 
-where the preamplifier's output follows the split with the pole tau_pre, and its gain A is scaled by the bias term b, the tail current over its settled value. b is 0 until T_BIAS_START_NS after PD falls and then rises as 1 - exp(-(t - T_BIAS_START_NS) / TAU_BIAS_NS). Every parameter is a named value with its unit, and its default is the fit at tt, 1.80 V and 27 C.
+where the preamplifier's output follows the split with the pole tau_pre, and its gain A is scaled by the bias term b, the tail current over its settled value. b is 0 until T_BIAS_START_NS after PD falls, and with x the time since then it is (1 - exp(-x / TAU_BIAS_NS)) (1 + BIAS_EXCESS exp(-x / TAU_EXCESS_NS)), a rise and an excess that decays. Every parameter is a named value with its unit, and its default is the fit at tt, 1.80 V and 27 C.
 
 | Parameter | Meaning | Fitted from |
 |---|---|---|
@@ -245,12 +245,12 @@ where the preamplifier's output follows the split with the pole tau_pre, and its
 | T_CTRL_NS | SAE pin to the latch clock | sa_ctrl in the same deck |
 | T_OUT_RISE_NS, T_OUT_FALL_NS | output latch, set or reset input to DOUT | sa_srlatch alone in the same deck, from bench edges |
 | T_RELEASE_NS | sequencer reset release after PD falls | SEQ_RST_N in the same deck |
-| T_BIAS_START_NS, TAU_BIAS_NS | start of the preamplifier's tail current after PD falls, and its rise | the preamplifier's loads in the same deck |
+| T_BIAS_START_NS, TAU_BIAS_NS, BIAS_EXCESS, TAU_EXCESS_NS | start of the preamplifier's tail current after PD falls, its rise, its excess over the settled value and the decay of that excess | the preamplifier's loads in the same deck |
 | I_ACTIVE_UA, I_PD_NA | supply current awake and in power-down | VDD and IREF in the same deck; the standby bench at ff_hot |
 
 The decision time is taken as the output latch sees it: clock to DOUT, less the output latch's own delay, because at small splits both StrongARM outputs fall together before they part (`doc/notes/model-latch-steering.md`).
 
-The tail current is taken at the preamplifier's loads as 2 VDD - pre_p - pre_n, over its mean in the 0.9 ns before the deck's last SAE. T_BIAS_START_NS and TAU_BIAS_NS are fitted to it by least squares over the 15 ns after PD's fall, with the start searched over the first 7.5 ns. On transistors this current is not a clean exponential. It stays near zero for the first 2 to 4 ns, ramps within about 2 ns, then sits up to 28% above its settled value (ff_hot, 85 C) or about 20% below it (ss_cold, 85 C), and settles over some 10 ns. The model leaves that excursion out. At 60 mV the StrongARM's input is already close to full steering (A v is 1.6 to 3 times v_sat), so an excess current changes the delay little, and at ss_cold the fit's slower rise (TAU_BIAS_NS of about 2 ns) keeps b low at the release-cycle read, as on transistors. The fit stops with an error when the current never reaches half its settled value within the 15 ns, when the search ends on its edge, or when the rms residual exceeds 25% of the settled value. In the runs below the residual was 2.3% at ss_cold, -40 C, and 16.0% at ff_hot, 85 C, and the fit put the start at 1.96 to 3.98 ns and TAU_BIAS_NS at 0.28 to 2.23 ns.
+The tail current is taken at the preamplifier's loads as 2 VDD - pre_p - pre_n, over its mean in the 0.9 ns before the deck's last SAE. The four bias parameters are fitted to it by least squares over the 15 ns after PD's fall, with the start searched over the first 7.5 ns, the two time constants on grids and the excess solved for each. On transistors the tail current stays near zero for the first 1.4 to 2.3 ns, ramps, overshoots its settled value and settles over some 10 ns (the bias start, above). The rise and the excess are fitted together, so a slow rise comes with a large excess, and only their product is meant to follow the transistors. The fit stops with an error when the current never reaches half its settled value within the 15 ns, when the search ends on its edge, or when the rms residual exceeds 25% of the settled value. In the runs below the residual was 0.6 to 1.3%.
 
 The bench model_check (`python3 -m ragsensewake.model_check`) runs those decks through signoff's header and netlist at the corner in hand, with sa_core from its layout, and fits the parameters away from 60 mV. It then runs `rtl/model_check_tb.sv` in Icarus with them and runs the delay bench itself, both on the delay bench's protocol. PD falls 1.0 ns after rising edge E0, a read of 1 at a 60 mV split has its SAE at 6.0 ns of that release cycle and flips DOUT up from its power-down level, and a read of 0 follows in the next cycle. model_check prints:
 
@@ -273,16 +273,22 @@ A fit that fails, a decision missing from a deck, a model run that prints no del
 
 Both wake-ups contain the same 5.0 ns from PD's fall to SAE, so wake_error_pct is only a sixth to a twelfth of the release-cycle read's own delay error, which model_delay judges on its own.
 
-These figures come from `signoff sim signoff/ragsensewake.toml model_check --corner CORNER --at temp=-40,85` on 2026-12-25, one corner at a time. The model columns come from the model, and the transistor columns from the extracted core with the blocks around it from their schematics. sf_cold and fs_hot were not run for this table.
+These figures come from `signoff sim signoff/ragsensewake.toml model_check --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,ff_hot_high_rc --at temp=-40,85` on 2026-12-25. The model columns come from the model, and the transistor columns from the extracted core with the blocks around it from their schematics.
 
 | Corner | Temp | model_delay_ns | transistor_delay_ns | delay_error_pct | model_wake_ns | transistor_wake_ns | wake_error_pct |
 |---|---|---|---|---|---|---|---|
-| tt | -40 C | 0.676 | 0.6563 | 2.999 | 5.600 | 5.5860 | 0.251 |
-| tt | 85 C | 0.757 | 0.7322 | 3.381 | 5.679 | 5.6681 | 0.192 |
-| ss_cold | -40 C | 1.081 | 1.0557 | 2.622 | 6.008 | 5.9823 | 0.429 |
-| ss_cold | 85 C | 1.110 | 1.0787 | 2.901 | 6.003 | 5.9836 | 0.325 |
-| ff_hot | -40 C | 0.518 | 0.5036 | 3.321 | 5.467 | 5.4521 | 0.273 |
-| ff_hot | 85 C | 0.598 | 0.5794 | 3.212 | 5.545 | 5.5297 | 0.276 |
+| tt | -40 C | 0.674 | 0.6556 | 2.802 | 5.593 | 5.5811 | 0.213 |
+| tt | 85 C | 0.752 | 0.7297 | 3.057 | 5.668 | 5.6662 | 0.032 |
+| ss_cold | -40 C | 1.077 | 1.0563 | 1.959 | 5.942 | 5.9427 | 0.012 |
+| ss_cold | 85 C | 1.100 | 1.0782 | 2.023 | 5.974 | 5.9922 | 0.304 |
+| ff_hot | -40 C | 0.517 | 0.5034 | 3.625 | 5.462 | 5.4457 | 0.300 |
+| ff_hot | 85 C | 0.594 | 0.5777 | 2.829 | 5.535 | 5.5240 | 0.200 |
+| sf_cold | -40 C | 0.946 | 0.9112 | 3.815 | 5.832 | 5.8053 | 0.460 |
+| sf_cold | 85 C | 0.932 | 0.9062 | 2.850 | 5.829 | 5.8299 | 0.016 |
+| fs_hot | -40 C | 0.854 | 0.8385 | 1.851 | 5.750 | 5.7555 | 0.095 |
+| fs_hot | 85 C | 0.931 | 0.9092 | 2.400 | 5.823 | 5.8376 | 0.250 |
+| ff_hot_high_rc | -40 C | 0.500 | 0.4902 | 2.002 | 5.445 | 5.4436 | 0.025 |
+| ff_hot_high_rc | 85 C | 0.579 | 0.5618 | 3.066 | 5.522 | 5.5268 | 0.087 |
 
 `make model-check CORNER=ff` runs it at one corner. The logic bench wraps the sequencer in the model (`rtl/sa_model_tb.sv`). It checks that SAE in power-down and SAE before the reset release leave the latch clock low, and that SAE after the release clocks the latch before READY rises. It then releases PD at 1.0 ns and at 0.1 ns after an edge, checks that READY rises at the falling edge of the release cycle, that the read of that cycle settles DOUT before E1, and the reads that follow. Its reset test fails on any unknown output.
 
