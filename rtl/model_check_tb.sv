@@ -7,18 +7,18 @@ module model_check_tb #(
   parameter real SPLIT_V         = 0.060,
   parameter real GAIN            = 3.28,
   parameter real TAU_PRE_NS      = 0.56,
-  parameter real T0_NS           = 0.370,
-  parameter real TAU_REGEN_NS    = 0.132,
-  parameter real V_SAT_V         = 0.115,
+  parameter real T0_NS           = 0.366,
+  parameter real TAU_REGEN_NS    = 0.128,
+  parameter real V_SAT_V         = 0.121,
   parameter real T_CTRL_NS       = 0.093,
   parameter real T_OUT_RISE_NS   = 0.171,
   parameter real T_OUT_FALL_NS   = 0.249,
-  parameter real T_RELEASE_NS    = 0.67,
+  parameter real T_RELEASE_NS    = 0.37,
   parameter real T_BIAS_START_NS = 1.70,
   parameter real TAU_BIAS_NS     = 1.20,
   parameter real BIAS_EXCESS     = 1.33,
   parameter real TAU_EXCESS_NS   = 4.46,
-  parameter real I_ACTIVE_UA     = 62.1
+  parameter real I_ACTIVE_UA     = 65.6
 );
 
   localparam real PERIOD_NS = 10.0;

@@ -11,9 +11,9 @@ module sa_model #(
   parameter real TAU_PRE_NS      = 0.56,   // output pole with the StrongARM's inputs as load
 
   // StrongARM
-  parameter real T0_NS           = 0.370,  // decision time with the input pair fully steered
-  parameter real TAU_REGEN_NS    = 0.132,  // regeneration time constant
-  parameter real V_SAT_V         = 0.115,  // input imbalance at which the latch pair steers fully
+  parameter real T0_NS           = 0.366,  // decision time with the input pair fully steered
+  parameter real TAU_REGEN_NS    = 0.128,  // regeneration time constant
+  parameter real V_SAT_V         = 0.121,  // input imbalance at which the latch pair steers fully
 
   // control path and output latch
   parameter real T_CTRL_NS       = 0.093,  // SAE pin to latch clock
@@ -21,13 +21,13 @@ module sa_model #(
   parameter real T_OUT_FALL_NS   = 0.249,  // reset input falling to DOUT falling, one more stage
 
   // release from power-down
-  parameter real T_RELEASE_NS    = 0.67,   // PD fall to the sequencer's reset release
+  parameter real T_RELEASE_NS    = 0.37,   // PD fall to the sequencer's reset release
   parameter real T_BIAS_START_NS = 1.70,   // PD fall to the start of the preamplifier's tail current
   parameter real TAU_BIAS_NS     = 1.20,   // rise of the tail current from its start
   parameter real BIAS_EXCESS     = 1.33,   // tail current's excess over its settled value, as a fraction, at its start
   parameter real TAU_EXCESS_NS   = 4.46,   // decay of that excess
-  parameter real I_ACTIVE_UA     = 62.1,   // VDD and IREF while awake, between reads
-  parameter real I_PD_NA         = 1.19,   // power-down current at ff_hot
+  parameter real I_ACTIVE_UA     = 65.6,   // VDD and IREF while awake, between reads
+  parameter real I_PD_NA         = 1.14,   // power-down current at ff_hot
 
   parameter int  WAKE_CYCLES     = 0
 ) (
