@@ -21,36 +21,38 @@ The preamplifier and latch form sa_core, the drawn block (`layout/sa_core.py`). 
 
 The table below is the datasheet's table of every row (`doc/datasheet.md`), written into this file by `make datasheet` from the same sign-off run. That run is named in the datasheet and in the paragraph below.
 
-The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit 6b09011 on a clean clone on 2026-12-25, which took 1181 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 22 spec items and its three planted faults passed, and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. The stretch row wake_up_stretch is printed as missed and gates nothing.
+The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit 4ff0e48 on a clean clone with an empty HOME on 2026-12-26, which took 703 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 23 spec items and its three planted faults passed, and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every read the benches judge is the read of the release cycle. The stretch row wake_up_stretch is met at every corner (5.94 ns at worst). The project's stretch row bias_start is printed as missed and gates nothing (see Bias start).
 
 <!-- results table: written by make datasheet from the same run as doc/datasheet.md -->
 | Row | Of | What it measures | Limit | Figure | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
 | read_typical | specification | Wrong bits reading back the pattern and its complement after wake-up, typical | at most 0 bits | 0 bits | tt | extracted | ragsensewake | met |
 | read | specification | Wrong bits reading back the pattern and its complement after wake-up | at most 0 bits | 0 bits | tt | extracted | ragsensewake | met |
-| sense_delay | specification | Sense-enable to 50% of valid data, 60 mV bitline split, both ends of the temperature range | at most 2 ns | 1.079 ns | ss_cold 85 C | extracted | ragsensewake | met |
-| offset_sigma | specification | Input-referred offset sigma, no trim | at most 6 mV | 3.885 mV | tt, sigma of 30 samples | extracted | ragsensewake | met |
-| offset_sigma_stretch (stretch) | specification | Input-referred offset sigma, no trim (stretch) | at most 4 mV | 3.885 mV | tt, sigma of 30 samples | extracted | ragsensewake | met |
+| sense_delay | specification | Sense-enable to 50% of valid data, 60 mV bitline split, both ends of the temperature range | at most 2 ns | 1.078 ns | ss_cold 85 C | extracted | ragsensewake | met |
+| offset_sigma | specification | Input-referred offset sigma, no trim | at most 6 mV | 3.807 mV | tt, sigma of 30 samples | extracted | ragsensewake | met |
+| offset_sigma_stretch (stretch) | specification | Input-referred offset sigma, no trim (stretch) | at most 4 mV | 3.807 mV | tt, sigma of 30 samples | extracted | ragsensewake | met |
 | mismatch_read | specification | Wrong decisions on a 60 mV split, every mismatch sample | at most 0 bits | 0 bits | tt sample 1 | extracted | ragsensewake | met |
-| wake_up | specification | Power-down release to the first correct read | at most 20 ns | 16.67 ns | ss_cold | extracted | ragsensewake | met |
-| wake_up_stretch (stretch) | specification | Power-down release to the first correct read (stretch) | at most 10 ns | 16.67 ns | ss_cold | extracted | ragsensewake | missed |
-| power_down_current | specification | Power-down supply current of the macro, array cells excluded | at most 20 nA | 1.151 nA | ff_hot | extracted | ragsensewake | met |
-| energy_per_read | specification | Energy per read at 100 MHz, all bias current counted | at most 2.8 pJ | 1.831 pJ | tt | extracted | ragsensewake | met |
-| kickback | specification | Differential kickback on the bitline pair while the latch fires | at most 15 mV | 2.602 mV | ff_hot_high_rc | extracted | ragsensewake | met |
-| model_delay | specification | Model sense delay against the extracted transistors, both ends of the temperature range | at most 15 % | 3.632 % | sf_cold -40 C | model | ragsensewake | met |
+| wake_up | specification | Power-down release to the first correct read | at most 20 ns | 5.937 ns | ss_cold | extracted | ragsensewake | met |
+| wake_up_stretch (stretch) | specification | Power-down release to the first correct read (stretch) | at most 10 ns | 5.937 ns | ss_cold | extracted | ragsensewake | met |
+| power_down_current | specification | Power-down supply current of the macro, array cells excluded | at most 20 nA | 1.139 nA | ff_hot | extracted | ragsensewake | met |
+| energy_per_read | specification | Energy per read at 100 MHz, all bias current counted | at most 2.8 pJ | 1.697 pJ | tt | extracted | ragsensewake | met |
+| kickback | specification | Differential kickback on the bitline pair while the latch fires | at most 15 mV | 8.763 mV | ff_hot_high_rc | extracted | ragsensewake | met |
+| model_delay | specification | Model sense delay against the extracted transistors, both ends of the temperature range | at most 15 % | 3.815 % | sf_cold -40 C | model | ragsensewake | met |
 | logic_bench | specification | Sequencer self-checking bench and reset test in Icarus | at most 0 checks | 0 checks | tt | RTL | ragsensewake | met |
-| logic_setup_slack | specification | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.2521 ns | tt | flow | ragsensewake | met |
-| logic_hold_slack | specification | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.2246 ns | tt | flow | ragsensewake | met |
+| logic_setup_slack | specification | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 ns | 2.999 ns | tt | flow | ragsensewake | met |
+| logic_hold_slack | specification | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.818 ns | tt | flow | ragsensewake | met |
 | logic_route | specification | Sequencer routed with no violation | at most 0 markers | 0 markers | tt | flow | ragsensewake | met |
-| wake_up_kit_cells | project | Power-down release to the first correct read, sequencer as kit cells on its switched rail, from the settled power-down state | at most 20 ns | 16.67 ns | ss_cold | extracted | ragsensewake | met |
-| offset_systematic | project | Input-referred offset with no mismatch sample, which the sigma of offset_sigma does not judge | -1.5 to 1.5 mV | -0.8984 mV | ff_hot | extracted | ragsensewake | met |
+| wake_up_kit_cells | project | Power-down release to the first correct read, sequencer as kit cells on its switched rail, from the settled power-down state | at most 20 ns | 6.841 ns | ss_cold | extracted | ragsensewake | met |
+| offset_systematic | project | Input-referred offset with no mismatch sample, which the sigma of offset_sigma does not judge | -1.5 to 1.5 mV | -0.5078 mV | ff_hot | extracted | ragsensewake | met |
 | standby_reads | project | Wrong bits in the reads after the standby wake-up | at most 0 bits | 0 bits | tt | extracted | ragsensewake | met |
-| standby_wakes | project | READY two nanoseconds after the first rising edge that follows PD's release | at least 0.9 of VDD | 1 of VDD | fs_hot | extracted | ragsensewake | met |
-| standby_ready_low | project | READY pin held at VSS while PD is high | at most 50 mV | 0.01167 mV | sf_cold | extracted | ragsensewake | met |
-| standby_iref_pin | project | IREF pin at or below VDD, within the simulator's 10 uV, while the reference is opened in power-down | at least -0.01 mV | 0 mV | ss_cold | extracted | ragsensewake | met |
+| standby_wakes | project | READY at the first rising edge that follows PD's release | at least 0.9 of VDD | 1 of VDD | tt | extracted | ragsensewake | met |
+| standby_ready_low | project | READY pin held at VSS while PD is high | at most 50 mV | 0.01304 mV | ss_cold | extracted | ragsensewake | met |
+| standby_iref_pin | project | IREF pin at or below VDD, within the simulator's 10 uV, while the reference is opened in power-down | at least -0.01 mV | -0.002 mV | sf_cold | extracted | ragsensewake | met |
 | energy_reads | project | Wrong bits among the reads of the energy bench | at most 0 bits | 0 bits | tt | extracted | ragsensewake | met |
-| model_sense_delay | project | The model's own sense delay at a 60 mV split, fitted at the corner, both ends of the temperature range | at most 2 ns | 1.102 ns | ss_cold 85 C | model | ragsensewake | met |
-| core_decision | project | Latch clock to the falling StrongARM output at a 60 mV input, sa_core alone, both ends of the temperature range | at most 0.7 ns | 0.4139 ns | ss_cold 85 C | extracted | sa_core | met |
+| bias_start (stretch) | project | Preamplifier tail current 4.5 ns after PD's fall, its difference from the settled value, seen at the loads, at both ends of the supply range | at most 2 % | 90.58 % | ff_hot vdd=1.98 | extracted | ragsensewake | missed |
+| model_sense_delay | project | The model's own sense delay at a 60 mV split, fitted at the corner, both ends of the temperature range | at most 2 ns | 1.1 ns | ss_cold 85 C | model | ragsensewake | met |
+| model_wake | project | The model's wake-up (PD's fall to DOUT of the release-cycle read) against the extracted transistors, both ends of the temperature range | at most 15 % | 0.46 % | sf_cold -40 C | model | ragsensewake | met |
+| core_decision | project | Latch clock to the falling StrongARM output at a 60 mV input, sa_core alone, both ends of the temperature range | at most 0.7 ns | 0.4134 ns | ss_cold 85 C | extracted | sa_core | met |
 | core_decision_errors | project | Wrong decisions of sa_core alone at a 60 mV input of each polarity | at most 0 decisions | 0 decisions | tt | extracted | sa_core | met |
 <!-- end of results table -->
 
@@ -67,7 +69,7 @@ bash .ci/setup && make sim
 bash .ci/setup && make test
 ```
 
-`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also takes the sequencer through the OpenROAD flow into `build/flow/` and draws the core's GDS into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, and sa_core's layout alone), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (1181 s for the run behind the results table).
+`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also takes the sequencer through the OpenROAD flow into `build/flow/` and draws the core's GDS into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, and sa_core's layout alone), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (703 s for the run behind the results table).
 
 The project needs `signoff`, the sign-off command of this workplace, which is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
 
