@@ -220,14 +220,14 @@ The final GDS was checked by hand on 2026-12-25 with Magic's full rules (the kit
 
 The same check of the previous block's GDS flags licon.8a six times, two inside each of its three clkdlybuf4s15_1 port buffers. The flow's KLayout deck (`make drc` in `build/flow`, run by hand with the deck's threads set to 1) finds no marker in `6_final.gds`. Note that this deck checks only the back-end layers and the grid (its FEOL group is off), so it can't see a rule such as licon.8a.
 
-The macro's benches with this netlist, each a `signoff sim` of one bench at one corner on 2026-12-25, with sa_core extracted and the blocks around it from their schematics as in the results table:
+The standby runs behind the release figures above, each a `signoff sim` of standby at one corner on 2026-12-25 with this netlist, sa_core extracted and the blocks around it from their schematics, with PD released 0.1 ns after the edge:
 
-| Bench | Corner | Figures |
-|---|---|---|
-| standby | ff_hot | idd_na 1.164 nA (0.770 nA with CLK running, 1.164 nA with CLK held), ready_frac 1, errors 0, release_ns 0.738, wake_ns 16.28 |
-| standby | ss_cold | idd_na 0.092 nA (-0.233 nA with CLK running, 0.092 nA with CLK held), ready_frac 1, errors 0, release_ns 1.263, wake_ns 16.66 |
-| delay | tt | delay_ns 0.629 to 0.700 at 27 C and at most 0.734 at -40 C and 85 C, kickback at most 0.785 mV at 27 C and 1.082 mV at -40 C, errors 0 (also in 30 mismatch samples at each temperature) |
-| energy | tt | energy_pj 1.831, errors 0 |
+| Corner | Figures |
+|---|---|
+| ff_hot | idd_na 1.139 nA (0.734 nA with CLK running, 1.139 nA with CLK held), ready_frac 1, errors 0, release_ns 0.517 |
+| ss_cold | idd_na 0.092 nA (-0.242 nA with CLK running, 0.092 nA with CLK held), ready_frac 1, errors 0, release_ns 0.815 |
+
+The macro's other figures with this netlist are those of the results table above.
 
 ## Model
 
@@ -275,7 +275,7 @@ A fit that fails, a decision missing from a deck, a model run that prints no del
 
 Both wake-ups contain the same 5.0 ns from PD's fall to SAE, so wake_error_pct is only a sixth to a twelfth of the release-cycle read's own delay error, which model_delay judges on its own.
 
-These figures come from `signoff sim signoff/ragsensewake.toml model_check --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,ff_hot_high_rc --at temp=-40,85` on 2026-12-25. The model columns come from the model, and the transistor columns from the extracted core with the blocks around it from their schematics.
+These figures come from `signoff sim signoff/ragsensewake.toml model_check --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,ff_hot_high_rc --at temp=-40,85` on 2026-12-26. The model columns come from the model, and the transistor columns from the extracted core with the blocks around it from their schematics.
 
 | Corner | Temp | model_delay_ns | transistor_delay_ns | delay_error_pct | model_wake_ns | transistor_wake_ns | wake_error_pct |
 |---|---|---|---|---|---|---|---|
