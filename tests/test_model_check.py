@@ -97,8 +97,13 @@ def tail_waves(fraction, pd_edge="fall", settled_v=0.5):
     return time, pd, level, level.copy()
 
 
-def delayed_rise(start, tau):
-    return lambda since: np.where(since > start, 1 - np.exp(-np.clip(since - start, 0, None) / tau), 0.0)
+def delayed_rise(start, tau, excess=0.0, tau_excess=1.0):
+    """The model's tail shape: 0 before start, then (1 - exp(-x / tau)) (1 + excess exp(-x / tau_excess))."""
+    def shape(since):
+        running = np.clip(since - start, 0, None)
+        rise = np.where(since > start, 1 - np.exp(-running / tau), 0.0)
+        return rise * (1 + excess * np.exp(-running / tau_excess))
+    return shape
 
 
 def test_bias_fit_recovers_a_delayed_rise():
@@ -112,9 +117,7 @@ def test_bias_fit_recovers_a_delayed_rise():
 
 def test_bias_fit_takes_an_overshoot():
     print("fitting a tail current that overshoots by 25% and settles over 10 ns")
-    def overshoot(since):
-        return delayed_rise(2.0, 0.3)(since) * (1 + 0.25 * np.exp(-np.clip(since - 2.0, 0, None) / 5.0))
-    start, tau, excess, tau_excess, residual = fit_bias(*tail_waves(overshoot), VDD)
+    start, tau, excess, tau_excess, residual = fit_bias(*tail_waves(delayed_rise(2.0, 0.3, 0.25, 5.0)), VDD)
     assert start == pytest.approx(2.0, abs=0.1)
     assert tau == pytest.approx(0.3, rel=0.15)
     assert excess == pytest.approx(0.25, abs=0.03)
@@ -124,9 +127,7 @@ def test_bias_fit_takes_an_overshoot():
 
 def test_bias_fit_takes_an_undershoot():
     print("fitting a tail current that comes up 40% short and recovers over 3 ns")
-    def undershoot(since):
-        return delayed_rise(1.0, 0.5)(since) * (1 - 0.4 * np.exp(-np.clip(since - 1.0, 0, None) / 3.0))
-    _, _, excess, tau_excess, residual = fit_bias(*tail_waves(undershoot), VDD)
+    _, _, excess, tau_excess, residual = fit_bias(*tail_waves(delayed_rise(1.0, 0.5, -0.4, 3.0)), VDD)
     assert excess == pytest.approx(-0.4, abs=0.05)
     assert tau_excess == pytest.approx(3.0, rel=0.15)
     assert residual < 0.01
