@@ -397,7 +397,7 @@ def bias_start():
             ".control",
             f"save v(pd) v(vdd) v(iref) i(viref) v(xdut.xana.vbn) v(xdut.xana.vbc) v({core}.pre_p) v({core}.pre_n)",
             f"tran 10p {stop:.0f}n",
-            "* tail current seen at the loads, and the reference's own current",
+            "* tail current seen at the loads, and the current entering IREF",
             f"let drop = 2*v(vdd) - v({core}.pre_p) - v({core}.pre_n)",
             f"meas tran drop_early find drop at={early:.3f}n",
             f"meas tran drop_settled avg drop from={settled[0]:.0f}n to={settled[1]:.0f}n",

@@ -3,7 +3,7 @@
 .subckt sa_ctrl VDD VSS PD PCH SAE SEQ_READY SEQ_HOLD VDDS SEQ_RST_N PDI PDI_B PCH_N SAE_INT READY
 
 * power-down buffers
-xpdbp PDI_B PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the footer, the precharge gate and the bias come on within 0.2 ns of the release at ss_cold; off in power-down
+xpdbp PDI_B PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so PDI_B reaches VDD within 0.3 ns of the release at ss_cold and the precharge, footer and bias come on in time; off in power-down
 xpdbn PDI_B PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the footer and the isolation gates
 xpdp PDI PDI_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the header and the bias clamps in power-down
 xpdn PDI PDI_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns on the header and the reference switch at the release; off in power-down
