@@ -1,6 +1,6 @@
 # ragsensewake
 
-ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. The macro reads in the cycle in which PD falls: a read started on the same clock edge that launched PD's fall gives valid data about 6 ns after the release. A small SystemVerilog sequencer resets itself from the switched rail and raises READY before the next edge.
+ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. The macro reads in the cycle in which PD falls: a read started on the same clock edge that launched PD's fall gives valid data 5.94 ns after the release at the slowest corner (extracted core, in the CI run named under Results). A small SystemVerilog sequencer resets itself from the switched rail and raises READY before the next edge.
 
 ```
  IREF 10 uA ──> sa_bias ──VBN,VBC──┐
@@ -114,7 +114,7 @@ The first read after a power-down can be the read of the release cycle, the cycl
 
 ## Bias start
 
-When PD falls, the IREF pin, which rests at VDD while the reference is opened, empties its 50 fF onto VBC through a 4 um pfet_01v8_hvt switch, and a 4 um pull-up drives PDI_B, so the precharge, the footer and the bias come on within about 0.5 ns of the release at ss_cold. The tail current rises within about 1 ns and then settles from above. That order matters for the release-cycle read: while the tail falls, the preamplifier's Miller charge widens the floating split, whereas a tail that is still rising narrows it. The bench bias_start prints the tail current's error 4.5 ns after PD's fall (seen at the preamplifier's loads) and the error of the current entering IREF at the same time. The plan's budget of 2% is a stretch row of the project and is not met. A start-up clamp that took part of the pin's charge away brought the tail closer to 2% at 4.5 ns, but it left the tail rising when the split drivers released the pair, and mismatch samples then read the release-cycle split below 58 mV. It was taken out again (`doc/notes/bias-start-reference.md`).
+When PD falls, the IREF pin, which rests at VDD while the reference is opened, empties its 50 fF onto VBC through a 4 um pfet_01v8_hvt switch, and a 4 um pull-up drives PDI_B, so the precharge, the footer and the bias come on within about 0.5 ns of the release at ss_cold (a scratch copy of the bias deck in `signoff sim`, sa_core extracted, `doc/notes/pd-buffer-slow.md`). The tail current rises within about 1 ns and then settles from above (the wake-up plot of `doc/datasheet.md`). That order matters for the release-cycle read: while the tail falls, the preamplifier's Miller charge widens the floating split, whereas a tail that is still rising narrows it. The bench bias_start prints the tail current's error 4.5 ns after PD's fall (seen at the preamplifier's loads) and the error of the current entering IREF at the same time. The plan's budget of 2% is a stretch row of the project and is not met. A start-up clamp that took part of the pin's charge away brought the tail closer to 2% at 4.5 ns, but it left the tail rising when the split drivers released the pair, and mismatch samples then read the release-cycle split below 58 mV. It was taken out again (`doc/notes/bias-start-reference.md`).
 
 ## Benches
 
