@@ -21,7 +21,7 @@ The preamplifier and latch form sa_core, the drawn block (`layout/sa_core.py`). 
 
 The table below is the datasheet's table of every row (`doc/datasheet.md`), written into this file by `make datasheet` from the same sign-off run. That run is named in the datasheet and in the paragraph below.
 
-The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit 4ff0e48 on a clean clone with an empty HOME on 2026-12-26, which took 703 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 23 spec items and its three planted faults passed, and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every read the benches judge is the read of the release cycle. The stretch row wake_up_stretch is met at every corner (5.94 ns at worst). The project's stretch row bias_start is printed as missed and gates nothing (see Bias start).
+The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit 4ff0e48 on a clean clone with an empty HOME on 2026-12-26, which took 703 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 23 spec items and its three planted faults passed, and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every read the benches judge is the read of the release cycle. The stretch row wake_up_stretch is met at every corner (5.94 ns at worst). The project's stretch row bias_start is printed as missed and gates nothing (see Bias start). A later clean-clone `.ci/run` of 5944cda, whose changes since 4ff0e48 are comments, tests and documents, took 711 s and gave the same figures.
 
 <!-- results table: written by make datasheet from the same run as doc/datasheet.md -->
 | Row | Of | What it measures | Limit | Figure | Where | Source | Run | Status |
