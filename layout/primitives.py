@@ -89,7 +89,7 @@ def label(net, layer, x0, y0, x1, y1):
 class Island:
     """One diffusion with its gates: strip and gate centres, and the contact rows above and below."""
 
-    def __init__(self, x0, y0, w, l, sides, kind="n", lvt=False, contacts=True):
+    def __init__(self, x0, y0, w, l, sides, kind="n", lvt=False, hvt=False, contacts=True):
         self.y0, self.y1 = y0, y0 + w
         self.strips = [snap(x0 + SD / 2 + index * (SD + l)) for index in range(len(sides) + 1)]
         self.gates = [snap(strip + SD / 2 + l / 2) for strip in self.strips[:-1]]
@@ -103,6 +103,8 @@ class Island:
         box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, self.y1 + 0.125)
         if lvt:
             box("lvtn", self.gates[0] - l / 2 - 0.18, y0 - 0.18, self.gates[-1] + l / 2 + 0.18, self.y1 + 0.18)
+        if hvt:
+            box("hvtp", self.gates[0] - l / 2 - 0.18, y0 - 0.18, self.gates[-1] + l / 2 + 0.18, self.y1 + 0.18)
 
         # source and drain strips
         for x in self.strips:
@@ -173,6 +175,16 @@ def resistor(x, y, length=20.0, width=0.69):
         cuts("mcon", x - half + 0.08, low + 0.07, x + half - 0.08, high - 0.07)
         box("met1", x - half + 0.05, low + 0.03, x + half - 0.05, high - 0.03)
     return y + 1.08, y + body - 1.08
+
+
+def poly_contact(x, y):
+    """A poly pad contacted up to a met1 pad at (x, y); the gate's own poly must reach the pad."""
+    box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box("li", x - 0.165, y - 0.1, x + 0.165, y + 0.1)
+    box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
 
 
 def gate_via(island, indices, y):
