@@ -28,31 +28,32 @@ LAT = 0.445          # LATN and LATP, over the centre dummies of the cross-coupl
 DN = 2.22            # dn and dp, between the A and B islands and over the input pair's tail strips
 CROSS = 3.1          # second LATP and LATN trunks, for the pull-up gates
 LOAD = 0.9           # pre_n and pre_p from the pair, over their load strips, up to the capacitors
+LOAD_L = 17.0        # load length
 PRE = 4.045          # pre_n and pre_p from the capacitors on, over the input row's outer dummies
 SAE = 5.2            # latch clock
 rungs = [0.4]
 
 # Pair, lower row: B A with a dummy at each end, gates contacted below
-p2 = Island(-2.225, 2.2, 4.0, 0.75, ["top", "bottom", "bottom", "top"], lvt=True)
+p2 = Island(-1.925, 2.2, 5.0, 0.6, ["top", "bottom", "bottom", "top"], lvt=True)
 p2.tie_dummy(0, 0, "top")
 p2.tie_dummy(3, 4, "top")
 
 # Pair, upper row: A B, gates contacted above
-p1 = Island(-2.225, p2.y1 + 1.35, 4.0, 0.75, ["bottom", "top", "top", "bottom"], lvt=True)
+p1 = Island(-1.925, p2.y1 + 1.35, 5.0, 0.6, ["bottom", "top", "top", "bottom"], lvt=True)
 p1.tie_dummy(0, 0, "bottom")
 p1.tie_dummy(3, 4, "bottom")
 
 # pair buses: each side's drains to its trunk, the common source to src
 pre_n_start = p2.y0 + 0.7
 for row, left, right in ((p1, -LOAD, LOAD), (p2, LOAD, -LOAD)):
-    low, high = row.y0 + 0.7, row.y0 + 3.3
+    low, high, middle = row.y0 + 0.7, row.y1 - 0.7, (row.y0 + row.y1) / 2
     left_y, right_y = (low, high) if left < 0 else (high, low)
     row.bus(left_y, [0, 1], min(row.strips[0], left) - 0.2, max(row.strips[1], left) + 0.2)
     row.bus(right_y, [3, 4], min(row.strips[3], right) - 0.2, max(row.strips[4], right) + 0.2)
-    row.bus(row.y0 + 2.0, [2], -0.5, 0.5)
+    row.bus(middle, [2], -0.5, 0.5)
     via(left, left_y, "met2", "met3")
     via(right, right_y, "met2", "met3")
-    via(0.0, row.y0 + 2.0, "met2", "met3")
+    via(0.0, middle, "met2", "met3")
 
 # BL and BLB enter from the bottom edge
 label("BL", "met2", -BIT - M2 / 2, 0.0, -BIT + M2 / 2, 0.5)
@@ -101,7 +102,7 @@ tail.bus(tracks["foot"], [index for index, name in enumerate(nets) if name == "f
 for island, strip in ((foot_left, 1), (foot_right, 0)):
     island.bus(tracks["foot"], [strip], island.strips[strip], island.strips[strip])
 via(0.0, tracks["src"], "met2", "met3")
-vwire("met3", 0.0, p2.y0 + 2.0, tracks["src"], M3)
+vwire("met3", 0.0, (p2.y0 + p2.y1) / 2, tracks["src"], M3)
 
 # footer sources to the ladder rails
 for island, strip, rail in ((foot_left, 0, -RAIL), (foot_right, 1, RAIL)):
@@ -126,9 +127,10 @@ rungs.append(pd_b + 0.7)
 # Loads: dummy, pre_n, pre_p, dummy; outputs on the lower heads, VDD on the upper ones
 y = rungs[-1] + 1.2
 strips = [-LOAD - 1.17, -LOAD, LOAD, LOAD + 1.17]
-heads = [resistor(x, y) for x in strips]
-box("rpm", strips[0] - 0.635, y - 0.2, strips[-1] + 0.635, y + 24.36)
-box("psdm", strips[0] - 0.8, rungs[-1], strips[-1] + 0.8, y + 25.16)
+heads = [resistor(x, y, LOAD_L) for x in strips]
+body = LOAD_L + 4.16
+box("rpm", strips[0] - 0.635, y - 0.2, strips[-1] + 0.635, y + body + 0.2)
+box("psdm", strips[0] - 0.8, rungs[-1], strips[-1] + 0.8, y + body + 1.0)
 for x, (low, high) in zip(strips, heads):
     if abs(x) == LOAD:
         via(x, low, "met1", "met3")
@@ -141,7 +143,7 @@ vdd_load = heads[1][1]
 hwire("met2", -VDD_RAIL - 0.25, VDD_RAIL + 0.25, vdd_load, M2)
 for x in (-VDD_RAIL, VDD_RAIL):
     via(x, vdd_load, "met2", "met3")
-rungs.append(y + 24.16 + 1.0)
+rungs.append(y + body + 1.0)
 
 # Output capacitors: two on pre_n at the left, two on pre_p at the right, gates above, the rest on VSS
 caps = Island(-2.225, rungs[-1] + 1.0, 4.0, 0.75, ["top"] * 4)
