@@ -9,7 +9,7 @@ TEMP ?= 27
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq/wake_seq.vvp build/seq/wake_seq.spice build/seq/kit_cells.spice
 GDS := build/gds/sa_core.gds
-DECKS := benches/wake_read.sp benches/delay.sp benches/offset.cir benches/standby.sp benches/standby_breakdown.sp benches/energy.sp benches/bias_start.sp
+DECKS := benches/wake_read.sp benches/delay.sp benches/reference_start.sp benches/offset.cir benches/standby.sp benches/standby_breakdown.sp benches/energy.sp benches/bias_start.sp
 
 # Locked corner of each process
 corner_tt := tt
@@ -42,13 +42,14 @@ sim: build
 	signoff sim signoff/ragsensewake.toml wake_read --corner $(corner_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
 
 # Crossings of the specification's ranges, beside the locked corners
-CROSSINGS := ss_cold,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
+CROSSINGS := ss_cold,ff_hot_low_supply,ff_low_supply_high_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
 JOBS ?= 6
 
 crossings: build
 	signoff sim benches/crossings.toml delay standby wake_read offset core_decision --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners
 	signoff sim benches/crossings.toml delay --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out build/crossings/mismatch
 	signoff sim benches/crossings.toml offset --corner ss_hot_low_rc --samples 30 -j $(JOBS) --out build/crossings/offset
+	signoff sim benches/crossings.toml delay --corner ff_low_supply_high_rc --at temp=-40,85 --samples 30 -j $(JOBS) --out build/crossings/release_split
 
 latch-offset: build
 	signoff sim signoff/ragsensewake.toml latch_offset --samples 30 --out build/latch_offset

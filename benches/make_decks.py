@@ -168,7 +168,9 @@ def cell_states():
     return ["* stored data: even rows hold 1", *[f".ic {state}" for state in states]]
 
 
-def periphery():
+def periphery(reference_start=None):
+    """Supplies, the bench reference and the column; reference_start steps the reference's input on at that time (ns)."""
+    source = "10u" if reference_start is None else f"pwl(0 0 {reference_start:.3f}n 0 {reference_start + EDGE:.3f}n 10u)"
     return [
         "* supplies: macro, array, bench drivers and reference apart",
         "vdd vdd 0 {vdd}",
@@ -177,7 +179,7 @@ def periphery():
         "vddr vddr 0 {vdd}",
         "",
         "* bench reference, 10 uA from its own supply",
-        "iin iin 0 10u",
+        f"iin iin 0 {source}",
         "xref iref_out iin vddr 0 bench_reference",
         "viref iref_out iref 0",
         "",
@@ -263,7 +265,6 @@ def delay():
     # A 1 in the release cycle flips DOUT from its power-down level, then a 0
     plan = power_down() + [cycle(op=("read", 0, 1)), cycle(op=("read", 0, 0))]
     sources, schedule = controls(plan, split_driver=True)
-    schedule = [(time, bit, "read") for time, bit, _ in schedule]
     stop = len(plan) * PERIOD
     body = [*includes(False), "", ".param split=0.06", "", *periphery(), "", *sources, "", *macro(False), "",
             ".control",
@@ -272,6 +273,21 @@ def delay():
             f"write delay.raw {probes(False)}",
             ".endc"]
     write("delay", "* delay: a 60 mV read in the release cycle, then one of the other polarity", body, schedule)
+
+
+def reference_start():
+    # The reference's own input starts with PD's fall, then five reads of alternating bits
+    plan = power_down() + [cycle(op=("read", 0, int(index % 2 == 0))) for index in range(5)]
+    sources, schedule = controls(plan, split_driver=True)
+    stop = len(plan) * PERIOD
+    body = [*includes(False), "", ".param split=0.06", "", *periphery(reference_start=PERIOD + PD_FALL), "", *sources, "",
+            *macro(False), "",
+            ".control",
+            f"save {probes(False)}",
+            f"tran 10p {stop:.0f}n",
+            f"write reference_start.raw {probes(False)}",
+            ".endc"]
+    write("reference_start", "* reference_start: the reference's own input starts with PD's fall; reads until they are right", body, schedule)
 
 
 def offset():
@@ -447,6 +463,7 @@ def standby_breakdown():
 if __name__ == "__main__":
     wake_read()
     delay()
+    reference_start()
     offset()
     standby()
     standby_breakdown()

@@ -205,13 +205,61 @@ def wake(bench, rows, splits=False):
         print(note)
 
 
+def settle(bench, rows):
+    """Print the time from PD's release to the DOUT edge of the first read from which every read is right."""
+    if rows[0].kind != "first" or any(row.kind == "first" for row in rows[1:]):
+        raise ScheduleError("settle mode needs exactly one read of kind first, the release-cycle read, ahead of the rest")
+
+    # Judge every read
+    reads = []
+    for row in rows:
+        read = bench.judge(row)
+        print(describe(read), file=sys.stderr)
+        reads.append(read)
+    errors = sum(not read.correct for read in reads)
+
+    # Time the first read of the run of right reads that lasts to the end. A right read after a
+    # wrong one may leave DOUT where it was, and only a flip proves a read, so the next one counts then.
+    start = next((index for index in range(len(reads)) if all(read.correct for read in reads[index:])), None)
+    notes = []
+    first_correct_ns = FAILING_NS
+    dout = None
+    while start is not None and dout is None:
+        read = reads[start]
+        following = reads[start + 1].row.sae_ns * 1e-9 - SAE_SEARCH if start + 1 < len(reads) else read.sae + SETTLE
+        try:
+            dout = bench.dout_edge(read, following)
+        except MissingEdge as missing:
+            notes.append(f"note: read {start + 1} is right but DOUT did not flip ({missing}), so the next read counts")
+            start = start + 1 if start + 1 < len(reads) else None
+    if start is None:
+        notes.append(f"note: first_correct_ns set to {FAILING_NS:g} because no right read that flips DOUT lasts to the end")
+    else:
+        try:
+            release = bench.release(reads[0].sae if reads[0].sae is not None else rows[0].sae_ns * 1e-9)
+            first_correct_ns = (dout - release) * 1e9
+        except MissingEdge as missing:
+            notes.append(f"note: first_correct_ns set to {FAILING_NS:g} because PD's release is missing ({missing})")
+
+    print(f"reads = {len(reads)}")
+    print(f"errors = {errors}")
+    print(f"first_correct_read = {start + 1 if start is not None else 0}")
+    print(f"first_correct_ns = {first_correct_ns:.4f}")
+    for note in notes:
+        print(note)
+
+
 def delay(bench, rows):
-    """Print delay, split and kickback of each measured read, then the error count."""
-    measured = [row for row in rows if row.kind == "read"]
-    if any(row.kind == "first" for row in rows):
-        raise ScheduleError("delay mode takes no read of kind first")
+    """Print delay, split and kickback of each measured read, then the error count.
+
+    A read of kind first is the release-cycle read: it is measured like the others, and its
+    kickback is printed again as release_kickback_mv.
+    """
+    measured = [row for row in rows if row.kind in ("read", "first")]
+    if sum(row.kind == "first" for row in rows) > 1:
+        raise ScheduleError("delay mode takes at most one read of kind first")
     if sorted(row.expected for row in measured) != [0, 1]:
-        raise ScheduleError("delay mode needs two reads of kind read, one expecting 0 and one expecting 1")
+        raise ScheduleError("delay mode needs two measured reads, one expecting 0 and one expecting 1")
 
     # Judge every read
     reads = []
@@ -224,8 +272,9 @@ def delay(bench, rows):
     # Measure each measured read
     difference = bench.differential()
     notes = []
+    release_kick = None
     for index, read in enumerate(reads):
-        if read.row.kind != "read":
+        if read.row.kind not in ("read", "first"):
             continue
         label = f"read on line {read.row.line}"
         if read.sae is None:
@@ -255,7 +304,11 @@ def delay(bench, rows):
         print(f"delay_ns = {delay_ns:.4f}")
         print(f"split_mv = {abs(split) * 1e3:.3f}")
         print(f"kickback_mv = {kick_mv:.3f}")
+        if read.row.kind == "first":
+            release_kick = kick_mv
 
+    if release_kick is not None:
+        print(f"release_kickback_mv = {release_kick:.3f}")
     print(f"errors = {len(wrong)}")
     for note in notes:
         print(note)
@@ -284,7 +337,7 @@ def _vdd(text):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m ragsensewake.reads",
                                      description="Judge the reads of a wake or delay bench run.")
-    parser.add_argument("mode", choices=("wake", "delay"))
+    parser.add_argument("mode", choices=("wake", "delay", "settle"))
     parser.add_argument("raw", help="raw file of the run (relative paths are tried in $SIGNOFF_DIR first)")
     parser.add_argument("schedule", help="CSV with sae_ns,expected,kind (located like the raw file)")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in volts (default $SIGNOFF_VDD)")
@@ -300,7 +353,7 @@ def main(argv=None):
     vdd = _vdd(options.vdd)
     rows = read_schedule(_locate(options.schedule))
     waves = raw.read(_locate(options.raw))
-    needed = ("sae", "pd", "dout", "lat_p", "lat_n") if options.mode == "wake" else \
+    needed = ("sae", "pd", "dout", "lat_p", "lat_n") if options.mode in ("wake", "settle") else \
         ("sae", "bl", "blb", "dout", "lat_p", "lat_n")
     if options.mode == "wake" and options.splits:
         needed += ("bl", "blb")
@@ -308,6 +361,8 @@ def main(argv=None):
     print(f"judging {len(rows)} reads of {options.raw} at VDD {vdd} V", file=sys.stderr)
     if options.mode == "wake":
         wake(bench, rows, options.splits)
+    elif options.mode == "settle":
+        settle(bench, rows)
     else:
         delay(bench, rows)
     return 0

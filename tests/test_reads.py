@@ -127,3 +127,72 @@ def test_delay_mode_needs_both_polarities(module, delay_raw, tmp_path):
     result = module("reads", "delay", delay_raw, schedule, "--vdd", "1.8")
     assert result.returncode == 1
     assert "one expecting 0 and one expecting 1" in result.stderr
+
+
+@pytest.fixture
+def settle_raw(ngspice, tmp_path):
+    ngspice("reads_settle.cir", tmp_path)
+    return tmp_path / "reads_settle.raw"
+
+
+def test_delay_release_kickback(module, parse_figures, delay_raw, tmp_path):
+    print("the release-cycle read, of kind first, has its kickback printed again")
+    schedule = tmp_path / "first.csv"
+    schedule.write_text("sae_ns,expected,kind\n6.0,0,prime\n16.0,1,first\n26.0,0,read\n")
+    result = module("reads", "delay", delay_raw, schedule, "--vdd", "1.8")
+    assert result.returncode == 0
+    figures = parse_figures(result.stdout)
+    assert figures["kickback_mv"] == pytest.approx([8.0, 0.0], abs=0.01)
+    assert figures["release_kickback_mv"] == pytest.approx([8.0], abs=0.01)
+    schedule.write_text("sae_ns,expected,kind\n6.0,0,prime\n16.0,0,read\n26.0,1,first\n")
+    figures = parse_figures(module("reads", "delay", delay_raw, schedule, "--vdd", "1.8").stdout)
+    assert figures["release_kickback_mv"] == pytest.approx([0.0], abs=0.01)
+
+
+def test_delay_takes_one_release_read(module, delay_raw, tmp_path):
+    schedule = tmp_path / "two.csv"
+    schedule.write_text("sae_ns,expected,kind\n6.0,0,prime\n16.0,1,first\n26.0,0,first\n")
+    result = module("reads", "delay", delay_raw, schedule, "--vdd", "1.8")
+    assert result.returncode == 1
+    assert "at most one read of kind first" in result.stderr
+
+
+def test_settle_first_correct_read(module, parse_figures, settle_raw, cases):
+    print("a wrong release-cycle read, then right reads from 16 ns: DOUT's rise at 16.65 ns counts")
+    result = module("reads", "settle", settle_raw, cases / "reads_settle.csv", "--vdd", "1.8")
+    assert result.returncode == 0
+    figures = parse_figures(result.stdout)
+    assert figures["errors"] == [1]
+    assert figures["first_correct_read"] == [2]
+    assert figures["first_correct_ns"][0] == pytest.approx(16.65 - 2.05, abs=2e-3)
+
+
+def test_settle_with_a_wrong_last_read(module, parse_figures, settle_raw, tmp_path):
+    print("the last read expects 1 while DOUT falls, so no run of right reads lasts to the end")
+    schedule = tmp_path / "last.csv"
+    schedule.write_text("sae_ns,expected,kind\n6.0,1,first\n16.0,1,read\n26.0,1,read\n")
+    result = module("reads", "settle", settle_raw, schedule, "--vdd", "1.8")
+    assert result.returncode == 0
+    figures = parse_figures(result.stdout)
+    assert figures["first_correct_ns"] == [1000]
+    assert any(line.startswith("note:") for line in result.stdout.splitlines())
+
+
+def test_settle_needs_the_release_read_first(module, settle_raw, tmp_path):
+    schedule = tmp_path / "order.csv"
+    schedule.write_text("sae_ns,expected,kind\n6.0,1,read\n16.0,1,first\n26.0,0,read\n")
+    result = module("reads", "settle", settle_raw, schedule, "--vdd", "1.8")
+    assert result.returncode == 1
+    assert "exactly one read of kind first" in result.stderr
+
+
+def test_settle_counts_only_a_flip(module, parse_figures, settle_raw, tmp_path):
+    print("a right release-cycle read of a 0 leaves DOUT at its power-down level, so the read at 16 ns counts")
+    schedule = tmp_path / "flip.csv"
+    schedule.write_text("sae_ns,expected,kind\n6.0,0,first\n16.0,1,read\n26.0,0,read\n")
+    result = module("reads", "settle", settle_raw, schedule, "--vdd", "1.8")
+    assert result.returncode == 0
+    figures = parse_figures(result.stdout)
+    assert figures["errors"] == [0]
+    assert figures["first_correct_read"] == [2]
+    assert figures["first_correct_ns"][0] == pytest.approx(16.65 - 2.05, abs=2e-3)
