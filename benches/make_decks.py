@@ -290,6 +290,49 @@ def reference_start():
     write("reference_start", "* reference_start: the reference's own input starts with PD's fall; reads until they are right", body, schedule)
 
 
+def analog_read():
+    # sa_analog alone: a release-cycle read of a 1, a second sleep, then a release-cycle read of a 0.
+    # DOUT rests low in power-down, so only the read of a 1 can flip it; both are timed at the latch.
+    plan = power_down() + [cycle(op=("read", 0, 1))] + power_down() + [cycle(op=("read", 0, 0))]
+    sources, schedule = controls(plan, split_driver=True)
+    stop = len(plan) * PERIOD
+    (one, _, _), (zero, _, _) = schedule
+    probes = "v(vdd) v(sae) v(pd) v(bl) v(blb) v(dout) v(xdut.latp) v(xdut.latn)"
+    body = [*includes(True), "", ".param split=0.06", "", *periphery(), "", *sources, "",
+            "* analog top with the sequencer's ports held at their reset levels",
+            "xdut vdd 0 bl blb iref pd pch sae dout ready seq_ready seq_hold vdds seq_rst_n sa_analog",
+            "cdout dout 0 10f",
+            "cready ready 0 5f",
+            "cvdds vdds 0 30f",
+            "crst seq_rst_n 0 5f",
+            "vseq_ready seq_ready 0 0",
+            "vseq_hold seq_hold 0 0",
+            "",
+            ".control",
+            f"save {probes}",
+            f"tran 10p {stop:.0f}n",
+            "let half = v(vdd)[0]/2",
+            f"meas tran sae_one when v(sae)=$&half rise=1 td={one - 1:.0f}n",
+            f"meas tran sae_zero when v(sae)=$&half rise=1 td={zero - 1:.0f}n",
+            f"meas tran fall_one when v(xdut.latn)=$&half fall=1 td={one - 1:.0f}n",
+            f"meas tran fall_zero when v(xdut.latp)=$&half fall=1 td={zero - 1:.0f}n",
+            f"meas tran dout_one when v(dout)=$&half rise=1 td={one - 1:.0f}n",
+            f"meas tran held_one find v(xdut.latp) at={one + 3:.0f}n",
+            f"meas tran held_zero find v(xdut.latn) at={zero + 3:.0f}n",
+            f"meas tran level_one find v(dout) at={one + 3:.0f}n",
+            f"meas tran level_zero find v(dout) at={zero + 3:.0f}n",
+            "let decision_one_ns = (fall_one - sae_one)*1e9",
+            "let decision_zero_ns = (fall_zero - sae_zero)*1e9",
+            "let decision_ns = (decision_one_ns + decision_zero_ns + abs(decision_one_ns - decision_zero_ns))/2",
+            "let sense_ns = (dout_one - sae_one)*1e9",
+            "* a read is wrong if the other StrongARM output has fallen too or DOUT lands on the wrong side",
+            "let errors = (held_one lt half) + (level_one lt half) + (held_zero lt half) + (level_zero gt half)",
+            "print decision_ns decision_one_ns decision_zero_ns sense_ns errors",
+            f"write analog_read.raw {probes}",
+            ".endc"]
+    write("analog_read", "* analog_read: sa_analog alone, a release-cycle read of each polarity at 60 mV", body)
+
+
 def offset():
     plan = power_down() + [cycle(op=("offset", 0, 1))]
     sources, _ = controls(plan, split_driver=True)
@@ -464,6 +507,7 @@ if __name__ == "__main__":
     wake_read()
     delay()
     reference_start()
+    analog_read()
     offset()
     standby()
     standby_breakdown()

@@ -4,10 +4,6 @@
 .include ../spice/sa_ctrl.spice
 .include ../spice/sa_core.spice
 .include ../spice/sa_srlatch.spice
-.include ../spice/sa_bias_wires.spice
-.include ../spice/sa_ctrl_wires.spice
-.include ../spice/sa_core_wires.spice
-.include ../spice/sa_srlatch_wires.spice
 .include ../benches/bench_reference.spice
 
 * splits of the fit, BL minus BLB, alternating so that DOUT flips on every read
@@ -49,13 +45,9 @@ cblb blb 0 20f
 
 * the core between its own blocks, DOUT into 10 fF
 xctrl vdd 0 pd pch sae seq_ready seq_hold vdds seq_rst_n pdi pdi_b pch_n sae_int ready sa_ctrl
-xctrl_w pdi pdi_b vdds seq_rst_n ready 0 sa_ctrl_wires
 xbias vdd 0 iref vbn vbc pdi pdi_b sa_bias
-xbias_w vbn vbc iref 0 sa_bias_wires
 xcore vdd 0 bl blb vbn vbc pdi_b sae_int latp latn sa_core
-xcore_w latp latn sae_int 0 sa_core_wires
 xsr vdd 0 latn latp pdi_b dout sa_srlatch
-xsr_w dout 0 sa_srlatch_wires
 cdout dout 0 10f
 cready ready 0 5f
 cvdds vdds 0 30f
@@ -64,7 +56,6 @@ cvdds vdds 0 30f
 vsb sb 0 pwl(0 {vdd} 12n {vdd} 12.08n 0 14n 0 14.08n {vdd})
 vrb rb 0 pwl(0 {vdd} 16n {vdd} 16.08n 0 18n 0 18.08n {vdd})
 xsr_alone vdd 0 sb rb pdi_b dout_alone sa_srlatch
-xsr_alone_w dout_alone 0 sa_srlatch_wires
 cdout_alone dout_alone 0 10f
 
 .control

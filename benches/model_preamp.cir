@@ -3,7 +3,6 @@
 .include ../spice/sa_bias.spice
 .include ../spice/sa_preamp.spice
 .include ../spice/sa_latch.spice
-.include ../spice/sa_bias_wires.spice
 .include ../benches/bench_reference.spice
 
 * supplies
@@ -24,7 +23,6 @@ vdrop vdd blb dc 0 ac 1
 
 * preamplifier with the StrongARM's inputs as its load, latch in reset
 xbias vdd 0 iref vbn vbc pd pd_b sa_bias
-xbias_w vbn vbc iref 0 sa_bias_wires
 xpre vdd 0 bl blb outp outn vbn vbc pd_b sa_preamp
 xlat vdd 0 outp outn 0 latp latn sa_latch
 
