@@ -40,6 +40,11 @@ class FitError(Error):
     """A block simulation gave no parameter, or the fit does not hold."""
 
 
+# Decks that this bench simulates, each with the cells of its cell list
+PREAMP_DECK, CORE_DECK, DELAY_DECK = "benches/model_preamp.cir", "benches/model_core.cir", "benches/delay.sp"
+DECKS = (PREAMP_DECK, CORE_DECK, DELAY_DECK)
+
+
 def report(message):
     print(f"model_check: {message}", file=sys.stderr, flush=True)
 
@@ -83,7 +88,7 @@ def printed(output, name):
 # Preamplifier gain and pole
 
 def fit_preamp(header, netlist, directory):
-    output = run_ngspice("model_preamp", body_deck("model_preamp", header, netlist, "benches/model_preamp.cir"),
+    output = run_ngspice("model_preamp", body_deck("model_preamp", header, netlist, PREAMP_DECK),
                          directory)
     gain = printed(output, "gain")
     tau_ns = printed(output, "tau_pre_ns")
@@ -220,7 +225,7 @@ def fit_bias(time, pd, pre_p, pre_n, vdd):
 
 
 def fit_core(header, netlist, directory, vdd, gain):
-    run_ngspice("model_core", body_deck("model_core", header, netlist, "benches/model_core.cir"), directory)
+    run_ngspice("model_core", body_deck("model_core", header, netlist, CORE_DECK), directory)
     waves = raw.read(directory / "model_core.raw")
     out_rise, out_fall = output_terms(waves, vdd)
     reads = core_reads(waves, vdd)
@@ -299,10 +304,10 @@ def release_wake(bench, read):
 def transistor_path(header, netlist, directory, vdd):
     """Delay of each polarity and the wake-up of the release-cycle read, from the delay bench
     itself with the signoff netlist."""
-    deck = (ROOT / "benches/delay.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    deck = (ROOT / DELAY_DECK).read_text().replace("$ROOT", str(ROOT)).splitlines()
     split_line = [text for text in deck if re.match(r"^\s*\.param\s+split\s*=", text, re.IGNORECASE)]
     if split_line != [f".param split={JUDGED_SPLIT_V:g}"]:
-        raise Error(f"benches/delay.sp must set .param split={JUDGED_SPLIT_V:g}, found {split_line}")
+        raise Error(f"{DELAY_DECK} must set .param split={JUDGED_SPLIT_V:g}, found {split_line}")
     lines = ["model_path: the delay bench at the judged split",
              f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', *deck[1:]]
     run_ngspice("model_path", lines, directory)
