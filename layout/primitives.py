@@ -7,11 +7,11 @@ import gdstk
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44), "hvtp": (78, 44),
 }
 PINS = {"met1": (68, 16, 5), "met2": (69, 16, 5), "met3": (70, 16, 5)}
-CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.20, 0.20)}
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.20, 0.20), "via3": (0.20, 0.20)}
 GRID = 0.005
 
 SD = 0.29            # source/drain strip between gates
@@ -62,7 +62,7 @@ def vwire(layer, x, y0, y1, width):
 
 def via(x, y, lower, upper):
     """Via stack from lower to upper at (x, y), with the landing pads each cut needs."""
-    order = ["li", "met1", "met2", "met3"]
+    order = ["li", "met1", "met2", "met3", "met4"]
     for layer in order[order.index(lower):order.index(upper)]:
         if layer == "li":
             box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
@@ -72,10 +72,14 @@ def via(x, y, lower, upper):
             box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
             cuts("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
             box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
-        else:
+        elif layer == "met2":
             box("met2", x - 0.185, y - 0.15, x + 0.185, y + 0.15)
             cuts("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        else:
+            box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            cuts("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def label(net, layer, x0, y0, x1, y1):
@@ -162,19 +166,41 @@ def tap_bar(x0, y0, x1, y1, kind="p", inset=0.12):
         cuts("mcon", x0 + 0.06, y0 + inset, x1 - 0.06, y1 - inset)
 
 
-def resistor(x, y, length=20.0, width=0.69):
-    """res_high_po with its poly heads, bottom at y; returns the two head centres."""
+def resistor(x, y, length=20.0, width=0.69, horizontal=False):
+    """res_high_po with its poly heads, from its bottom end at (x, y) up, or from its left end to the right when
+    horizontal; returns the two head centres along its length."""
+    centre, start = (y, x) if horizontal else (x, y)
+
+    def draw(layer, side0, end0, side1, end1):
+        if horizontal:
+            box(layer, end0, side0, end1, side1)
+        else:
+            box(layer, side0, end0, side1, end1)
+
     half = width / 2
     body = length + 4.16
-    box("poly", x - half, y, x + half, y + body)
-    box("polyres", x - half, y + 2.08, x + half, y + 2.08 + length)
-    box("npc", x - half - 0.095, y - 0.095, x + half + 0.095, y + body + 0.095)
-    for low, high in ((y, y + 2.16), (y + body - 2.16, y + body)):
-        box("licon", x - 0.095, low + 0.08, x + 0.095, high - 0.08)
-        box("li", x - half, low, x + half, high)
-        cuts("mcon", x - half + 0.08, low + 0.07, x + half - 0.08, high - 0.07)
-        box("met1", x - half + 0.05, low + 0.03, x + half - 0.05, high - 0.03)
-    return y + 1.08, y + body - 1.08
+    draw("poly", centre - half, start, centre + half, start + body)
+    draw("polyres", centre - half, start + 2.08, centre + half, start + 2.08 + length)
+    draw("npc", centre - half - 0.095, start - 0.095, centre + half + 0.095, start + body + 0.095)
+    for low, high in ((start, start + 2.16), (start + body - 2.16, start + body)):
+        draw("licon", centre - 0.095, low + 0.08, centre + 0.095, high - 0.08)
+        draw("li", centre - half, low, centre + half, high)
+        if horizontal:
+            cuts("mcon", low + 0.07, centre - half + 0.08, high - 0.07, centre + half - 0.08)
+        else:
+            cuts("mcon", centre - half + 0.08, low + 0.07, centre + half - 0.08, high - 0.07)
+        draw("met1", centre - half + 0.05, low + 0.03, centre + half - 0.05, high - 0.03)
+    return start + 1.08, start + body - 1.08
+
+
+def mim(x0, y0, width, length):
+    """A cap_mim_m3_1 with its lower left capm corner at (x0, y0): met3 bottom plate 0.2 around, via3 over the
+    whole plate 0.2 in from the capm edge and a met4 top plate over the cuts, as the kit's own generator draws it."""
+    x1, y1 = x0 + width, y0 + length
+    box("capm", x0, y0, x1, y1)
+    box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    cuts("via3", x0 + 0.26, y0 + 0.26, x1 - 0.26, y1 - 0.26)
+    box("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
 
 
 def poly_contact(x, y):
