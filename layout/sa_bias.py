@@ -56,7 +56,7 @@ diode = Island(-5.85, Y0, 2.0, 0.5, ["top"] * 4, lvt=True)
 tail = Island(-2.0, Y0, 2.0, 0.5, ["bottom", "top", "bottom", "bottom"])
 footer = Island(1.85, Y1 - 0.8, 0.8, 0.15, ["top"])
 clamps = Island(2.95, Y1 - 0.42, 0.42, 0.15, ["top", "top"], contacts=False)
-switch = Island(4.7, Y0, 2.0, 0.15, ["top", "top"], kind="p", hvt=True, contacts=False)
+switch = Island(4.7, Y0, 2.0, 0.15, ["top", "top", "top"], kind="p", hvt=True, contacts=False)
 box("nsdm", diode.x0 - 0.125, Y0 - 0.125, clamps.x1 + 0.125, Y1 + 0.125)
 box("nwell", clamps.x1 + 0.37, Y0 - 0.4, EDGE, Y1 + 0.7)
 
@@ -68,7 +68,7 @@ tail.tie_dummy(3, 4, "bottom")
 clamp_pad = Y1 + 0.305
 switch_pad = Y1 + PAD["p"]
 for island, y in ((clamps, clamp_pad), (switch, switch_pad)):
-    box("poly", island.gates[0] - 0.075, y - 0.165, island.gates[1] + 0.075, y + 0.165)
+    box("poly", island.gates[0] - 0.075, y - 0.165, island.gates[-1] + 0.075, y + 0.165)
     poly_contact(island.strips[1], y)
 
 # Short the diode's gates to its drains in met1
@@ -133,9 +133,9 @@ for island, y in ((clamps, clamp_pad), (switch, switch_pad)):
     via(x, PD_Y, "met1", "met2")
 
 # Take IREF out to the right edge and tie the n-tap to VDD
-switch.bus(Y0 + 0.4, [1], switch.strips[1] - 0.2, EDGE)
-tap_bar(6.3, Y0, 6.59, Y1, "n")
-box("met1", 6.3, Y0 + 0.85, EDGE, Y0 + 1.35)
+switch.bus(Y0 + 0.4, [1, 3], switch.strips[1] - 0.2, EDGE)
+tap_bar(6.72, Y0, 7.01, Y1, "n")
+box("met1", 6.72, Y0 + 0.85, EDGE, Y0 + 1.35)
 
 # Label the ports, in the order of the subcircuit
 label("VDD", "met1", EDGE - 0.5, Y0 + 0.85, EDGE, Y0 + 1.35)

@@ -28,18 +28,18 @@ LAT = 0.445          # LATN and LATP, over the centre dummies of the cross-coupl
 DN = 2.22            # dn and dp, between the A and B islands and over the input pair's tail strips
 CROSS = 3.1          # second LATP and LATN trunks, for the pull-up gates
 LOAD = 0.9           # pre_n and pre_p from the pair, over their load strips, up to the capacitors
-LOAD_L = 17.0        # load length
+LOAD_L = 18.0        # load length
 PRE = 4.045          # pre_n and pre_p from the capacitors on, over the input row's outer dummies
 SAE = 5.2            # latch clock
 rungs = [0.4]
 
 # Pair, lower row: B A with a dummy at each end, gates contacted below
-p2 = Island(-1.925, 2.2, 5.0, 0.6, ["top", "bottom", "bottom", "top"], lvt=True)
+p2 = Island(-2.225, 2.2, 4.0, 0.75, ["top", "bottom", "bottom", "top"], lvt=True)
 p2.tie_dummy(0, 0, "top")
 p2.tie_dummy(3, 4, "top")
 
 # Pair, upper row: A B, gates contacted above
-p1 = Island(-1.925, p2.y1 + 1.35, 5.0, 0.6, ["bottom", "top", "top", "bottom"], lvt=True)
+p1 = Island(-2.225, p2.y1 + 1.35, 4.0, 0.75, ["bottom", "top", "top", "bottom"], lvt=True)
 p1.tie_dummy(0, 0, "bottom")
 p1.tie_dummy(3, 4, "bottom")
 
@@ -160,7 +160,7 @@ for x in (-LOAD, LOAD):
 rungs.append(caps.top + 0.6)
 
 # Latch tail: two fingers on the centre line, sources on VSS, clock gates joined below
-lt = Island(-0.585, rungs[-1] + 1.2, 1.0, 0.15, ["bottom", "bottom"], contacts=False)
+lt = Island(-0.585, rungs[-1] + 1.2, 0.5, 0.15, ["bottom", "bottom"], contacts=False)
 clock = lt.y0 - 0.36
 box("poly", lt.gates[0] - 0.075, clock - 0.165, lt.gates[1] + 0.075, clock + 0.165)
 box("licon", -0.085, clock - 0.085, 0.085, clock + 0.085)
@@ -168,9 +168,10 @@ box("npc", -0.185, clock - 0.185, 0.185, clock + 0.185)
 box("li", -0.165, clock - 0.1, 0.165, clock + 0.1)
 via(0.0, clock, "li", "met2")
 hwire("met2", -SAE - 0.2, SAE + 0.2, clock, M2)
-lt.bus(lt.y0 + 0.35, [0, 2], -RAIL - 0.2, RAIL + 0.2)
+lt_bus = (lt.y0 + lt.y1) / 2
+lt.bus(lt_bus, [0, 2], -RAIL - 0.2, RAIL + 0.2)
 for x in (-RAIL, RAIL):
-    cuts("via1", x - 0.075, lt.y0 + 0.35 - 0.075, x + 0.075, lt.y0 + 0.35 + 0.075)
+    cuts("via1", x - 0.075, lt_bus - 0.075, x + 0.075, lt_bus + 0.075)
 vwire("met1", 0.0, lt.y1 - 0.2, lt.y1 + 0.5, M1)
 via(0.0, lt.y1 + 0.3, "met1", "met3")
 

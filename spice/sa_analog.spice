@@ -7,7 +7,7 @@
 .include sa_ctrl.spice
 
 .subckt sa_analog VDD VSS BL BLB IREF PD PCH SAE DOUT READY SEQ_READY SEQ_HOLD VDDS SEQ_RST_N
-xbias VDD VSS IREF vbn vbc pdi pdi_b sa_bias
+xbias VDD VSS IREF vbn vbc PD pdi_b sa_bias
 xpch VDD BL BLB pch_n sa_precharge
 xcore VDD VSS BL BLB vbn vbc pdi_b sae_int latp latn sa_core
 xsr VDD VSS latn latp pdi_b DOUT sa_srlatch

@@ -3,7 +3,7 @@
 .subckt sa_bias VDD VSS IREF VBN VBC PD PD_B
 
 * reference switch, open in power-down
-xsw VBC PD IREF VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS, because an NMOS with its source near 1 V has no overdrive left at 1.62 V; 4 um, so the pin charges VBC within 1 ns of the release
+xsw VBC PD IREF VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS, because an NMOS with its source near 1 V has no overdrive left at 1.62 V; 6 um, so the pin's charge reaches VBC at once
 
 * level shift between the two gates
 * At the release the open pin's charge lands on VBC. The capacitor carries its share to VBN at once,

@@ -3,7 +3,7 @@
 .subckt sa_latch VDD VSS INP INN CLK OUTP OUTN
 
 * clocked tail
-xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a gentler pull on the tail keeps the kick on the preamplifier outputs small; the only path that leaks in power-down
+xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a gentle pull on the tail keeps the kick on the preamplifier outputs small, which the release cycle needs at ff with high R; the only path that leaks in power-down
 
 * input pair
 xinp dn INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2; twice this doubled the channel charge drawn from the preamplifier and pushed its pair into triode

@@ -3,14 +3,14 @@
 .subckt sa_preamp VDD VSS INP INN OUTP OUTN VBN VBC PD_B
 
 * loads
-xrp VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=17 $ 8.5 kOhm, 0.21 V at 25 uA, so the pair keeps its saturation margin when the tail runs high; 0.69 um keeps the head mismatch small
-xrn VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=17 $ same as xrp
+xrp VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kOhm, 0.22 V at 25 uA, so the pair keeps its saturation margin while the release cycle's tail runs high; 0.69 um keeps the head mismatch small
+xrn VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=18 $ same as xrp
 
 * input pair, two fingers a side for the common-centroid core
-xinp1 OUTN INP src VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10/0.6 in all, 6 um2; the wider, shorter pair restores the gain that the shorter loads give up
-xinp2 OUTN INP src VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second finger of the INP side
-xinn1 OUTP INN src VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ INN side
-xinn2 OUTP INN src VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second finger of the INN side
+xinp1 OUTN INP src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8/0.75 in all, 6 um2, gm/ID 14 at 25 uA
+xinp2 OUTN INP src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger of the INP side
+xinn1 OUTP INN src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ INN side
+xinn2 OUTP INN src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger of the INN side
 
 * output hold capacitors, gate on the output, inverted at every output level
 xcp1 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 50 fF a side; absorbs the latch's charge draw, so the pair's drains stay out of triode and kickback falls threefold at ff with high R
