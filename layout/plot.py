@@ -1,5 +1,5 @@
-# sa_core layout picture
-# Generates doc/sa_core_layout.png from build/gds/sa_core.gds; run with a Python that has klayout.
+# Layout picture of a drawn block
+# Generates a PNG, such as doc/sa_core_layout.png from build/gds/sa_core.gds; run with a Python that has klayout.
 
 import argparse
 
@@ -10,8 +10,8 @@ import klayout.lay as lay
 STYLE = [
     ((64, 20), "#8fbc8f", 2), ((65, 20), "#2e8b57", 3), ((65, 44), "#6b8e23", 3), ((66, 20), "#d62728", 5),
     ((66, 13), "#ff9896", 9), ((125, 44), "#17becf", 10), ((67, 20), "#9467bd", 7), ((68, 20), "#1f77b4", 6),
-    ((69, 20), "#e377c2", 8), ((70, 20), "#bcbd22", 10), ((68, 16), "#000000", 1), ((69, 16), "#000000", 1),
-    ((70, 16), "#000000", 1),
+    ((69, 20), "#e377c2", 8), ((70, 20), "#bcbd22", 10), ((89, 44), "#ff7f0e", 9), ((71, 20), "#8c564b", 5),
+    ((68, 16), "#000000", 1), ((69, 16), "#000000", 1), ((70, 16), "#000000", 1), ((71, 16), "#000000", 1),
 ]
 
 parser = argparse.ArgumentParser()

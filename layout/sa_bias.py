@@ -17,9 +17,9 @@ RAIL = 0.3           # VSS rail on the left edge, in met1
 VBC_X, VBN_X = -6.6, -6.05
 DROP_X = -4.0        # VBC from the top plate down to met2
 
-# Resistor: four 7.75 um strips in series between two dummies. Every strip brings its own two heads, so the
-# extracted resistor is higher than the schematic's single 31 um line, which LVS still matches.
-STRIP, WIDTH, PITCH = 7.75, 0.35, 0.83
+# Resistor: four 9.9 um strips in series between two dummies. Every strip brings its own two heads, so the
+# extracted resistor is higher than the schematic's single 39.6 um line, which LVS still matches.
+STRIP, WIDTH, PITCH = 9.9, 0.35, 0.83
 LEFT = -6.85
 RIGHT = LEFT + STRIP + 4.16
 ROWS = [0.575 + index * PITCH for index in range(6)]
@@ -111,6 +111,16 @@ for x in (clamps.strips[2], switch.strips[0], switch.strips[2]):
 mim(-5.8, 0.95, 7.0, 7.0)
 box("met3", VBN_X - 0.2, 0.75, -5.8, 8.15)
 cuts("via2", VBN_X - 0.1, 1.6, VBN_X + 0.1, 6.0)
+
+# Place the start-up capacitor beside it, with its top plate run up in met4 to PD_B's pin. Its bottom plate
+# keeps 1.2 from the big one's and reaches VBN's gate bus in met2.
+mim(3.3, 1.0, 2.2, 2.4)
+box("met3", 2.6, 1.0, 3.2, 1.6)
+via(2.8, 1.3, "met2", "met3")
+vwire("met2", 2.8, 1.15, tail.bottom, 0.3)
+vwire("met4", 4.5, 3.0, 9.75, 0.3)
+hwire("met4", -1.65, 4.65, 9.6, 0.3)
+via(-1.5, 9.6, "met3", "met4")
 
 # Bring the top plate down to the VBC bus. The met3 pad must stay 1.34 from capm, as must the PD and PD_B
 # pins, and that sets the block's height.

@@ -9,9 +9,12 @@ xsw VBC PD IREF VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12
 * At the release the open pin's charge lands on VBC. The capacitor carries its share to VBN at once,
 * where the diode stack drains it in a nanosecond, and the diode caps the overshoot across the level
 * shift, so the tail is near its settled value at the release cycle's SAE instead of 30 to 90% high.
-xrs VBC VBN VSS sky130_fd_pr__res_high_po w=0.35 l=31 $ 30 kOhm, 0.3 V keeps the tail and its cascode saturated
+xrs VBC VBN VSS sky130_fd_pr__res_high_po w=0.35 l=39.6 $ about 40 kOhm, 0.4 V keeps the tail saturated while VBC still rises in the release cycle, and the cascode too
 xcb VBC VBN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, twice VBC's own gate load
-xsd VBC VBC VBN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off across the settled 0.3 to 0.45 V, conducts on an overshoot
+xsd VBC VBC VBN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off across the settled level shift, conducts on an overshoot
+* PD_B's rise at the release puts a fixed charge on VBN, so at 1.62 V and cold, where the pin brings
+* least, the tail is up before the split develops and the floating pair does not drift.
+xks PD_B VBN sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.4 $ about 10 fF
 
 * diode stack
 xcas VBN VBC mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the tail cascode
