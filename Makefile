@@ -8,7 +8,8 @@ TEMP ?= 27
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq/wake_seq.vvp build/seq/wake_seq.spice build/seq/kit_cells.spice
-GDS := build/gds/sa_core.gds
+BLOCKS := sa_precharge sa_core sa_srlatch sa_bias sa_ctrl
+GDS := $(foreach block,$(BLOCKS),build/gds/$(block).gds) build/gds/sa_analog.gds
 DECKS := benches/wake_read.sp benches/delay.sp benches/reference_start.sp benches/offset.cir benches/standby.sp benches/standby_breakdown.sp benches/energy.sp benches/bias_start.sp
 
 # Locked corner of each process
@@ -27,8 +28,11 @@ build: $(SEQ) $(DECKS) $(GDS)
 $(SEQ) &: rtl/wake_seq.sv rtl/build.sh ragsensewake/seqnet.py flow/config.mk flow/pdn.tcl flow/wake_seq.sdc flow/run.sh
 	bash rtl/build.sh
 
-$(GDS): layout/sa_core.py
-	$(PYTHON) layout/sa_core.py $@
+build/gds/sa_analog.gds: layout/sa_analog.py layout/primitives.py $(foreach block,$(BLOCKS),build/gds/$(block).gds)
+	$(PYTHON) layout/sa_analog.py $@
+
+build/gds/%.gds: layout/%.py layout/primitives.py
+	$(PYTHON) layout/$*.py $@
 
 $(DECKS): benches/make_decks.py
 	$(PYTHON) benches/make_decks.py
@@ -63,8 +67,9 @@ test: build
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 layout: $(GDS)
-	$(PYTHON) layout/plot.py --gds $(GDS) --out doc/sa_core_layout.png
-	signoff run signoff/sa_core.toml
+	$(PYTHON) layout/plot.py --gds build/gds/sa_core.gds --out doc/sa_core_layout.png
+	$(PYTHON) layout/plot.py --gds build/gds/sa_analog.gds --out doc/sa_analog_layout.png
+	@status=0; for config in signoff/sa_core.toml signoff/sa_analog.toml; do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 model-check: build
 	@test -n "$(corner_$(CORNER))" || { echo "make model-check: unknown CORNER '$(CORNER)' (tt, ss, ff, sf or fs)"; exit 2; }

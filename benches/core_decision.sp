@@ -40,7 +40,7 @@ cblb blb 0 20f
 * the core between its own blocks
 xctrl vdd 0 pd pch sae seq_ready seq_hold vdds seq_rst_n pdi pdi_b pch_n sae_int ready sa_ctrl
 xctrl_w pdi pdi_b vdds seq_rst_n ready 0 sa_ctrl_wires
-xbias vdd 0 iref vbn vbc pdi pdi_b sa_bias
+xbias vdd 0 iref vbn vbc pd pdi_b sa_bias
 xbias_w vbn vbc iref 0 sa_bias_wires
 xcore vdd 0 bl blb vbn vbc pdi_b sae_int latp latn sa_core
 xcore_w latp latn sae_int 0 sa_core_wires

@@ -451,13 +451,13 @@ def bias_start():
     release = PERIOD + PD_FALL
     early = release + EDGE / 2 + BIAS_BUDGET_NS
     settled = (stop - 5, stop - 1)
-    core = "xdut.xana.xcore"
+    core = "xdut.xana.xcore_"  # the analog top is extracted flat, so the core's nets carry its instance name
     body = [*includes(False), "", *periphery(), "", *sources, "", *macro(False), "",
             ".control",
-            f"save v(pd) v(vdd) v(iref) i(viref) v(xdut.xana.vbn) v(xdut.xana.vbc) v({core}.pre_p) v({core}.pre_n)",
+            f"save v(pd) v(vdd) v(iref) i(viref) v(xdut.xana.vbn) v(xdut.xana.vbc) v({core}pre_p) v({core}pre_n)",
             f"tran 10p {stop:.0f}n",
             "* tail current seen at the loads, and the current entering IREF",
-            f"let drop = 2*v(vdd) - v({core}.pre_p) - v({core}.pre_n)",
+            f"let drop = 2*v(vdd) - v({core}pre_p) - v({core}pre_n)",
             f"meas tran drop_early find drop at={early:.3f}n",
             f"meas tran drop_settled avg drop from={settled[0]:.0f}n to={settled[1]:.0f}n",
             f"meas tran iref_early find i(viref) at={early:.3f}n",

@@ -45,7 +45,7 @@ cblb blb 0 20f
 
 * the core between its own blocks, DOUT into 10 fF
 xctrl vdd 0 pd pch sae seq_ready seq_hold vdds seq_rst_n pdi pdi_b pch_n sae_int ready sa_ctrl
-xbias vdd 0 iref vbn vbc pdi pdi_b sa_bias
+xbias vdd 0 iref vbn vbc pd pdi_b sa_bias
 xcore vdd 0 bl blb vbn vbc pdi_b sae_int latp latn sa_core
 xsr vdd 0 latn latp pdi_b dout sa_srlatch
 cdout dout 0 10f

@@ -29,7 +29,7 @@ vblb blb 0 {vdd}
 
 * the core between its own blocks
 xctrl vdd 0 pd pch sae seq_ready seq_hold vdds seq_rst_n pdi pdi_b pch_n sae_int ready sa_ctrl
-xbias vdd 0 iref vbn vbc pdi pdi_b sa_bias
+xbias vdd 0 iref vbn vbc pd pdi_b sa_bias
 xcore vdd 0 bl blb vbn vbc pdi_b sae_int latp latn sa_core
 cready ready 0 5f
 cvdds vdds 0 30f

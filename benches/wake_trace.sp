@@ -105,8 +105,8 @@ cdout dout 0 10f
 cready ready 0 5f
 
 .control
-save v(clk) v(pd) v(vdd) v(xdut.vdds) v(xdut.seq_rst_n) v(ready) v(sae) v(xdut.xana.pch_n) v(bl) v(blb) v(xdut.xana.latp) v(xdut.xana.latn) v(dout) v(xdut.xana.vbn) v(xdut.xana.vbc) v(xdut.xana.xcore.pre_p) v(xdut.xana.xcore.pre_n)
+save v(clk) v(pd) v(vdd) v(xdut.vdds) v(xdut.seq_rst_n) v(ready) v(sae) v(xdut.xana.pch_n) v(bl) v(blb) v(xdut.xana.latp) v(xdut.xana.latn) v(dout) v(xdut.xana.vbn) v(xdut.xana.vbc) v(xdut.xana.xcore_pre_p) v(xdut.xana.xcore_pre_n)
 tran 10p 60n
-write wake_trace.raw v(clk) v(pd) v(vdd) v(xdut.vdds) v(xdut.seq_rst_n) v(ready) v(sae) v(xdut.xana.pch_n) v(bl) v(blb) v(xdut.xana.latp) v(xdut.xana.latn) v(dout) v(xdut.xana.vbn) v(xdut.xana.vbc) v(xdut.xana.xcore.pre_p) v(xdut.xana.xcore.pre_n)
+write wake_trace.raw v(clk) v(pd) v(vdd) v(xdut.vdds) v(xdut.seq_rst_n) v(ready) v(sae) v(xdut.xana.pch_n) v(bl) v(blb) v(xdut.xana.latp) v(xdut.xana.latn) v(dout) v(xdut.xana.vbn) v(xdut.xana.vbc) v(xdut.xana.xcore_pre_p) v(xdut.xana.xcore_pre_n)
 .endc
 .end

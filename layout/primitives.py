@@ -90,6 +90,12 @@ def label(net, layer, x0, y0, x1, y1):
     _target[0].add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=text))
 
 
+def name(net, layer, x, y):
+    """A text that names an inner net of the top cell, with no pin shape, so that it is no port."""
+    number, _, text = PINS[layer]
+    _target[0].add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=text))
+
+
 class Island:
     """One diffusion with its gates: strip and gate centres, and the contact rows above and below."""
 

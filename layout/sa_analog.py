@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from primitives import M2, begin, box, hwire, label, pins, via, vwire, write
+from primitives import M2, begin, box, hwire, label, name, pins, via, vwire, write
 
 GDS = "build/gds"
 HALF = 9.6           # half the slice width, sixteen 1.2 um columns
@@ -75,6 +75,7 @@ hwire("met2", -(x0 + x1) / 2, STRAP_VIA, vdd_y, M2)
 stack(STRAP_VIA, vdd_y, "met2", "met4")
 
 # Bias to the core's tail: VBN and VBC down the left lane in met3
+lane = {}
 for net, trunk in (("VBN", VBN_TRUNK), ("VBC", VBC_TRUNK)):
     (_, _, by0, bx1, by1), (_, cx0, cy0, _, cy1) = bias_pins[net][0], core_pins[net][0]
     bias_y, core_y = (by0 + by1) / 2, (cy0 + cy1) / 2
@@ -83,6 +84,7 @@ for net, trunk in (("VBN", VBN_TRUNK), ("VBC", VBC_TRUNK)):
     via(trunk, bias_y, "met2", "met3")
     via(trunk, core_y, "met2", "met3")
     vwire("met3", trunk, core_y, bias_y, 0.3)
+    lane[net.lower()] = (trunk, (core_y + bias_y) / 2)
 
 # PD_B: the control block's buffer straight down to the bias across the gap
 x, _ = centre(bias_pins["PD_B"][0])
@@ -147,6 +149,15 @@ label("DOUT", "met3", DOUT_TRUNK - 0.15, top - 0.6, DOUT_TRUNK + 0.15, top)
 label("IREF", "met3", IREF_TRUNK - 0.15, top - 0.6, IREF_TRUNK + 0.15, top)
 label("VSS", "met4", VSS_STRAP[0], top - 1.0, VSS_STRAP[1], top)
 label("VDD", "met4", VDD_STRAP[0], top - 1.0, VDD_STRAP[1], top)
+
+# Inner nets, named as in the schematic, so that a bench can probe them on any extraction of this cell
+for net, (x, y) in lane.items():
+    name(net, "met3", x, y)
+name("pdi_b", "met4", PDI_B_TRUNK, gap_y)
+name("sae_int", "met4", SAE_TRUNK, ctrl_sae[1])
+name("pch_n", "met4", PCH_TRUNK, ctrl_pch[1])
+for net, pin in (("latp", core_pins["LATP"][0]), ("latn", core_pins["LATN"][0]), ("pdi", ctrl_pins["PDI"][0])):
+    name(net, pin[0], *centre(pin))
 
 # Write the GDS and measure it
 write(cell, sys.argv[1] if len(sys.argv) > 1 else f"{GDS}/sa_analog.gds")

@@ -21,7 +21,7 @@ GAP = 0.7            # NMOS to PMOS, at the widest PMOS
 JOIN = 0.32          # met1 joins at contact height, so no notch is left between contacts
 SPLAY = 0.06         # neighbouring gate contacts step apart by this, to keep 0.21 of poly between them
 SAE_INT = -5.2       # the core's latch clock pin
-P_MAX, N_MAX = 1.0, 1.0
+P_MAX, N_MAX = 1.26, 1.0  # PMOS fingers that are off in power-down are 1.26 wide, out of the kit's leaky narrow bins
 
 BOTTOM_TAP = 0.3
 Y1 = BOTTOM_TAP + TAP + 0.4 + N_MAX       # top of the lower NMOS row
@@ -136,7 +136,7 @@ def vss_ties(island, strips):
 
 # Place the lower half: SAE_INT driver, sae_b gate, precharge and hold inputs, pch_en gate, PCH_N driver.
 # The driver's first output strip lies on the core's SAE_INT line.
-drive = Stage(SAE_INT - 1.5 * SD - 0.15, 4, 1.0, 0.75, n_count=2)
+drive = Stage(SAE_INT - 1.5 * SD - 0.15, 4, P_MAX, 0.75, n_count=2)
 clock = Stage(drive.x1 + COLUMN, 4, 0.42, 1.0)
 inputs = Stage(clock.x1 + COLUMN, 4, 0.42, 0.84)
 enable = Stage(inputs.x1 + COLUMN, 2, 0.84, 0.84)
@@ -144,13 +144,13 @@ precharge = Stage(enable.x1 + COLUMN, 2, 1.0, 1.0)
 lower = [drive, clock, inputs, enable, precharge]
 
 # Place the upper half: READY and its first stage, the PD buffers and header, the reset detector.
-# The PD buffers and the header share one diffusion. PDI_B's NMOS lies under the first two PD fingers
-# and PDI's under the two PDI_B fingers.
-ready = Stage(-6.0, 1, 1.0, 0.5, upper=True)
+# The PD buffers and the header share one diffusion. PDI_B's NMOS lies under the first two PD fingers,
+# PDI's under the two PDI_B fingers, and the rail's pull-down beside it, on the header's first gate.
+ready = Stage(-6.0, 1, P_MAX, 0.5, upper=True)
 ready_gate = Stage(ready.x1 + COLUMN, 2, 0.42, 0.84, upper=True)
-buffers = Stage(ready_gate.x1 + SPACE, 10, 1.0, 0.5, n_count=2, upper=True)
-pd_n = Island(buffers.p.strips[4] - SD / 2, Y2, 1.0, 0.15, ["bottom"] * 2, contacts=False)
-for x in buffers.gates[4:6]:
+buffers = Stage(ready_gate.x1 + SPACE, 10, P_MAX, 0.5, n_count=2, upper=True)
+pd_n = Island(buffers.p.strips[4] - SD / 2, Y2, 1.0, 0.15, ["bottom"] * 3, contacts=False)
+for x in buffers.gates[4:7]:
     box("poly", x - 0.075, buffers.p.y1, x + 0.075, Y2)
 hold = Stage(buffers.x1 + SPACE, 1, 0.42, 0.42, upper=True)
 detect = Stage(hold.x1 + SPACE, 1, 1.0, 0.42, n_length=1.0, upper=True)
@@ -229,7 +229,7 @@ jogs = {
     "READY": ready.output([0], [0]),
     "PDI_B": buffers.output([1, 3], [1], x_of["PDI_B"]),
     "PDI": buffers.output([5], [1], n=pd_n),
-    "VDDS": buffers.output([7, 9], [], x_of["VDDS"]),
+    "VDDS": buffers.output([7, 9], [3], x_of["VDDS"], n=pd_n),
     "SEQ_RST_N": reset.output([1], [1]),
 }
 for net, jog in jogs.items():

@@ -348,7 +348,7 @@ def preamp_noise(raw_path, log_path, spot=1e6):
 
 # Tail current after the release
 
-WAKE_VECTORS = ("v(vdd)", "v(pd)", "v(xdut.xana.xcore.pre_p)", "v(xdut.xana.xcore.pre_n)")
+WAKE_VECTORS = ("v(vdd)", "v(pd)", "v(xdut.xana.xcore_pre_p)", "v(xdut.xana.xcore_pre_n)")
 
 
 def tail_error(waves, after=TAIL_BUDGET, settled=TAIL_SETTLED):

@@ -318,7 +318,7 @@ def transistor_path(header, netlist, directory, vdd):
     delays = {}
     wake_ns = None
     for row in read_schedule(ROOT / "benches/delay.schedule.csv"):
-        if row.kind != "read":
+        if row.kind not in ("read", "first"):
             continue
         read = bench.judge(row)
         if wake_ns is None:

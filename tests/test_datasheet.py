@@ -289,7 +289,7 @@ def release_trace(vdd=1.8, release=11.04e-9, stop=60e-9, step=10e-12):
     excess = np.clip(1 - (t - release) / 20e-9, 0, 1) * np.where(t >= release, 0.05, -0.5)
     pre = vdd - (0.5 + excess) / 2
     return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(pd)": pd,
-            "v(xdut.xana.xcore.pre_p)": pre, "v(xdut.xana.xcore.pre_n)": pre.copy()}
+            "v(xdut.xana.xcore_pre_p)": pre, "v(xdut.xana.xcore_pre_n)": pre.copy()}
 
 
 def test_tail_error_known_answer():
@@ -303,7 +303,7 @@ def test_tail_error_known_answer():
 
 def test_tail_error_missing_vector_fails():
     waves = release_trace()
-    del waves["v(xdut.xana.xcore.pre_n)"]
+    del waves["v(xdut.xana.xcore_pre_n)"]
     with pytest.raises(RawFileError, match="pre_n"):
         tail_error(waves)
 
