@@ -471,6 +471,11 @@ def bias_start():
             "let vbn_error_mv = 1000*(vbn_early - vbn_settled)",
             "let vbc_error_mv = 1000*(vbc_early - vbc_settled)",
             "print tail_error_pct iref_error_pct vbn_error_mv vbc_error_mv",
+            "* the current entering IREF in each of the first 5 ns after PD's fall, for the datasheet",
+            *[f"meas tran iref_at_{k} find i(viref) at={release + EDGE / 2 + k:.3f}n" for k in range(1, 6)],
+            *[f"let iref_{k}ns_ua = 1e6*iref_at_{k}" for k in range(1, 6)],
+            "let iref_settled_ua = 1e6*iref_settled",
+            "print " + " ".join(f"iref_{k}ns_ua" for k in range(1, 6)) + " iref_settled_ua",
             ".endc"]
     write("bias_start", f"* bias_start: tail current and bias {BIAS_BUDGET_NS:g} ns after PD's fall against their settled values", body)
 

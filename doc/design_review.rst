@@ -6,7 +6,7 @@ with the first cut, whose benches were run at four crossings of the specificatio
 keeps each finding with its failing case, its severity, what the design does about it, and the test or
 run that covers it. Cases S1 to S4 come from the second reading, and L1 to L9 from the review of the
 first cut. Cases L10 to L17, in their own table below, come from the review of the plan beyond the
-specification. Where a run is named, its figures are in the README's table of results, in doc/datasheet.md or in
+specification, and L18 to L24 from the review of the fast wake as built, in the last table. Where a run is named, its figures are in the README's table of results, in doc/datasheet.md or in
 doc/crossings.md.
 
 .. list-table::
@@ -289,10 +289,11 @@ whole macro drawn and the self-timed read come later, so the cases that wait for
        systematic row is where a drawn asymmetry would show (the output latch's load imbalance alone was
        worth 13 mV).
      - serious
-     - Not built yet, because the whole macro is drawn later. offset and model_check list their cells,
-       sa_core among them. The project test that fails when a command bench's deck instantiates a
-       layout-keyed cell that its list leaves out comes with the drawn macro.
-     - offset_systematic on the extracted core; the project test, with the drawn macro.
+     - offset and model_check list sa_analog and every drawn block in their cells. tests/test_cells.py
+       fails when a command bench's deck places a layout-keyed cell, at any depth of its includes, that
+       the bench's list leaves out.
+     - offset_systematic and offset_sigma on the extracted analog top, and model_check, in the ``signoff
+       run`` of the macro's configuration ({CI}); tests/test_cells.py in ``make test``.
    * - L15
      - DOUT by 7.0 ns after the release needs a sense delay of about 1.1 ns with PD at 0.1 ns, which
        leaves almost no margin, while the delay budget is 1.3 ns.
@@ -318,3 +319,63 @@ whole macro drawn and the self-timed read come later, so the cases that wait for
      - Not built. The replica bitline belongs to the self-timed read, which is later work, and its line
        is to carry the macro's read-state input capacitance and the multiplexer's.
      - The split at SAE of the self-timed read, when it is built.
+
+Review of the fast wake as built
+--------------------------------
+
+The fast wake as built was read as a design review, with the delay bench's release-cycle read probed at
+ff_hot_high_rc and tt, and the plan's next step, the column slice, was worked through with the
+specification. L18 to L20 and L24 bear on the analog top and are built here. L21 to L23 and L25 belong to
+the column slice, which comes later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L18
+     - A reference that starts with the macro (the bench reference's own input stepped on with PD's fall):
+       at ss_cold the release-cycle read took 2.44 ns and the next read was wrong. The fast wake assumes a
+       reference that keeps running while PD is high, and nothing stated it.
+     - serious
+     - The datasheet's Wake-up section states the assumption and gives the current that enters IREF in
+       each of the first 5 ns after PD's fall at every corner and both supply ends (printed by bias_start).
+       The project bench reference_start steps the reference's input on with PD's fall and prints the
+       first correct read, as a stretch row of 20 ns, beside wake_up in the datasheet. It is missed at
+       ss_cold, because the bench reference alone, started from no input, delivers under 0.5 uA for some
+       15 ns there; it stays in ``signoff/pending``.
+     - reference_start at every corner ({CI}).
+   * - L19
+     - The release-cycle bias transient disturbs the floating pair: kickback 8.76 mV against 3.18 mV for the
+       settled read at ff_hot_high_rc, 85 C; at the crossing ff, 1.62 V, high R and C, 8 of 60 mismatch
+       samples saw the release-cycle split drift to 57.3 to 58.0 mV.
+     - serious
+     - Mended in the bias at its cause: a 100 fF MIM capacitor and an LVT diode across a 40 kOhm level
+       shift carry the pin's charge to VBN at once, a 6 fF MIM capacitor from PD_B starts the tail at low
+       supply and cold, the 6 um reference switch opens on the PD pin itself, and the preamplifier's 18 um
+       loads and a halved StrongARM tail keep the pair out of triode (doc/notes/release-cycle-kickback.md).
+       The project row release_kickback holds the release-cycle read's kickback to 5 mV at every corner.
+     - release_kickback on the extracted analog top ({CI}); the crossing ff_low_supply_high_rc in ``make
+       crossings``, both temperature ends, 30 mismatch samples each (doc/crossings.md).
+   * - L20
+     - The kit's bit cell is 1.2 um wide in its GDS, so sixteen columns span 19.2 um, not 20.96 um.
+     - serious
+     - The analog top is drawn at most 19.2 um wide, measured from its GDS: 19.20 x 103.40 um. The macro's
+       top with the sequencer's block and its LEF, and the flow die narrowed to fit, come next.
+     - layout/sa_analog.py prints its width, height and area; DRC and LVS of sa_analog in ``signoff run
+       signoff/sa_analog.toml`` ({CI}).
+   * - L24
+     - The plan budgets off-device leakage with the kit's Liberty figure, about 2.4 nA per um for an off
+       pfet_01v8_hvt, where the models give about 0.09 nA per um.
+     - minor
+     - Budgets from the models, and the standby bench judges them. The drawn sa_ctrl showed that the
+       models' figure also depends on the finger's width (94 pA/um at 1 um, 33 pA/um at 1.26 um, 7 pA/um
+       from 3 um up at ff_hot), and that the switched rail's level followed the header's leak; the off
+       PMOS are drawn in 1.26 um fingers and the rail is pulled to VSS in power-down
+       (doc/notes/ctrl-rail-leak.md, doc/standby.md).
+     - power_down_current at ff_hot on the extracted analog top ({CI}).
+

@@ -114,11 +114,11 @@ cuts("via2", VBN_X - 0.1, 1.6, VBN_X + 0.1, 6.0)
 
 # Place the start-up capacitor beside it, with its top plate run up in met4 to PD_B's pin. Its bottom plate
 # keeps 1.2 from the big one's and reaches VBN's gate bus in met2.
-mim(3.3, 1.0, 2.2, 2.4)
+mim(3.3, 1.0, 1.6, 2.0)
 box("met3", 2.6, 1.0, 3.2, 1.6)
 via(2.8, 1.3, "met2", "met3")
 vwire("met2", 2.8, 1.15, tail.bottom, 0.3)
-vwire("met4", 4.5, 3.0, 9.75, 0.3)
+vwire("met4", 4.3, 2.6, 9.75, 0.3)
 hwire("met4", -1.65, 4.65, 9.6, 0.3)
 via(-1.5, 9.6, "met3", "met4")
 

@@ -21,10 +21,12 @@ from .measure import MeasureError, crossing, crossings, value_at, window, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/datasheet.toml"
-CONFIGS = {"ragsensewake": "signoff/ragsensewake.toml", "sa_core": "signoff/sa_core.toml"}
+CONFIGS = {"ragsensewake": "signoff/ragsensewake.toml", "sa_analog": "signoff/sa_analog.toml",
+           "sa_core": "signoff/sa_core.toml"}
 PENDING = "signoff/pending"
 TOP = "spice/ragsensewake.spice"
-LAYOUT_PICTURE = "doc/sa_core_layout.png"
+LAYOUT_PICTURES = {"sa_analog": "doc/sa_analog_layout.png", "sa_core": "doc/sa_core_layout.png"}
+ANALOG_GDS = "build/gds/sa_analog.gds"
 REMEDY = "make test"
 GENERATOR = "python3 -m ragsensewake.datasheet (make datasheet)"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
@@ -44,6 +46,9 @@ SWEEPS = {
     "input_cap": ["input_cap", "--corner", "tt"],
     "preamp_noise": ["preamp_noise", "--corner", "tt"],
 }
+
+# Current entering IREF after PD's fall, as the bias_start bench prints it
+REFERENCE_FIGURES = (*(f"iref_{k}ns_ua" for k in range(1, 6)), "iref_settled_ua")
 
 # Benches whose figures come from no transistor netlist
 NON_TRANSISTOR = {"logic_bench": "RTL", "logic_flow": "flow"}
@@ -571,12 +576,14 @@ def source(row_figure, config):
     if bench_name not in benches:
         return "no bench"
     bench = benches[bench_name]
+    cells = [entry["name"] for entry in config["cell"] if "layout" in entry]
+    cells += [cell for cell in config["library"].get("cells", []) if drawn(config, cell)]
     if "deck" in bench:
-        has_core = instantiates(ROOT / bench["deck"], "sa_core")
+        places = any(instantiates(ROOT / bench["deck"], cell) for cell in cells)
     else:
-        cells = bench.get("cell", [])
-        has_core = "sa_core" in ([cells] if isinstance(cells, str) else cells)
-    return "extracted" if has_core and drawn(config, "sa_core") else "schematic"
+        listed = bench.get("cell", [])
+        places = any(cell in ([listed] if isinstance(listed, str) else listed) for cell in cells)
+    return "extracted" if places else "schematic"
 
 
 def rows(run, pending):
@@ -671,6 +678,16 @@ def bias_start(run, config):
         if not math.isclose(one(logged, "tail_error_pct", log), tail, rel_tol=1e-6):
             raise DatasheetError(f"{log}: tail_error_pct differs from the run's value of {tail:g}")
         figures[(corner, vdd)] = (tail, one(logged, "iref_error_pct", log))
+    return figures
+
+
+def reference_currents(run, config):
+    """{(corner, vdd): [uA entering IREF 1 to 5 ns after PD's fall, then settled]} from each bias_start log."""
+    figures = {}
+    for (corner, vdd) in bias_start(run, config):
+        log = run.folder / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+        logged = printed(log)
+        figures[(corner, vdd)] = [one(logged, name, log) for name in REFERENCE_FIGURES]
     return figures
 
 
@@ -1053,7 +1070,9 @@ def write(run, sweeps, doc, readme=None):
     corners = [entry["name"] for entry in macro["corner"]]
     delay_row = by_name[("ragsensewake", "sense_delay")]
     offset_row = by_name[("ragsensewake", "offset_sigma")]
-    layout = need(ROOT / LAYOUT_PICTURE, "layout picture", "make layout")
+    layouts = {cell: Path(os.path.relpath(need(ROOT / picture, f"{cell} layout picture", "make layout"), doc))
+               for cell, picture in LAYOUT_PICTURES.items()}
+    outline = gds_outline(need(ROOT / ANALOG_GDS, "analog top's GDS", "make build"))
 
     # Read the run's own figures
     delays = corner_delays(run.values["ragsensewake"])
@@ -1065,6 +1084,7 @@ def write(run, sweeps, doc, readme=None):
         raise DatasheetError(f"{error}; `{REMEDY}` makes the run") from None
     mean, sigma = statistics(list(offsets.values()))
     starts = bias_start(run, macro)
+    references = reference_currents(run, macro)
 
     # Draw the plots
     plot_split(sweeps, doc / "datasheet_delay_split.png", delay_row.high)
@@ -1074,15 +1094,29 @@ def write(run, sweeps, doc, readme=None):
     plot_standby(sweeps["standby"], doc / "datasheet_standby.png")
     plot_noise(sweeps["noise_waves"], doc / "datasheet_noise.png")
 
-    text = markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, starts,
-                    Path(os.path.relpath(layout, doc)))
+    text = markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, starts, references,
+                    layouts, outline)
     (doc / "datasheet.md").write_text(text)
     print(f"datasheet: wrote {doc / 'datasheet.md'}", file=sys.stderr)
     if readme is not None:
         write_readme_table(found, Path(readme))
 
 
-def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, starts, layout):
+def gds_outline(path):
+    """Width and height in um of a GDS file's top cell, from its bounding box."""
+    import gdstk
+    tops = gdstk.read_gds(str(path)).top_level()
+    if len(tops) != 1:
+        raise DatasheetError(f"{path}: expected one top cell, found {len(tops)}")
+    box = tops[0].bounding_box()
+    if box is None:
+        raise DatasheetError(f"{path}: the top cell is empty")
+    (x0, y0), (x1, y1) = box
+    return x1 - x0, y1 - y0
+
+
+def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma, starts, references, layouts,
+             outline):
     manifest = sweeps["manifest"]
     by_name = {row.name: row for row in found if row.config == "ragsensewake"}
     ours = f"the datasheet's own `signoff sim` runs of {manifest['commit']} on {manifest['started']}"
@@ -1113,9 +1147,9 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         "sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads "
         f"(a gain of {noise['gain']:.1f} at tt, from the noise estimate below) watches the bitline pair and shields it from the latch. "
         "A StrongARM latch decides "
-        "when SAE rises, and an SR latch holds DOUT for the rest of the cycle. The preamplifier and the "
-        "StrongARM form sa_core, the drawn block. The bias mirror, precharge, output latch and control are "
-        "simulated from their schematics with estimated wire loads.")
+        "when SAE rises, and an SR latch holds DOUT for the rest of the cycle. Every analog block is drawn: "
+        "the precharge, sa_core (the preamplifier and the StrongARM), the output latch, the bias mirror and the "
+        "control, stacked into the analog top sa_analog, 19.2 um wide for sixteen 1.2 um columns.")
     add("")
     add("In power-down (PD high) the bias gates sit at VSS, IREF is opened, the preamplifier's footer and "
         "the precharge are off, and the wake-up sequencer's rail (VDDS) is switched off. A read cycle runs from "
@@ -1123,9 +1157,11 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         "bitlines when SAE rises. The cycle in which PD falls can already read, without waiting for READY "
         "(see Wake-up).")
     add("")
-    add("Every bench that contains sa_core simulates it from its extracted layout (Magic, capacitance only), "
-        "so a figure marked extracted below comes from the drawn core with schematic blocks around it. "
-        "signoff labels these rows \"on the schematic\" because the other blocks have no layout. "
+    add("Every bench that places the macro simulates the analog top extracted flat from its layout (Magic, "
+        "capacitance only), with its real wiring, and a deck that holds one block alone simulates that block's "
+        "own extraction, so a figure marked extracted below comes from the drawn blocks. The sequencer's kit "
+        "cells are simulated from their SPICE netlists until the macro's top is drawn, and signoff labels the "
+        "rows of benches that place them \"on the schematic\". "
         + ("Rows marked model come from the real-number model."
            if any(row.source == "model" and row.value is not None for row in found)
            else "No figure in this datasheet comes from the model, whose rows have not run."))
@@ -1135,7 +1171,8 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add("## Main figures")
     add("")
     add(f"The rows below come from {run.label}, which ended SIGNOFF {run.verdicts['ragsensewake']} for the "
-        f"macro and SIGNOFF {run.verdicts['sa_core']} for sa_core alone.")
+        f"macro, SIGNOFF {run.verdicts['sa_analog']} for the analog top alone and SIGNOFF "
+        f"{run.verdicts['sa_core']} for sa_core alone.")
     add("")
     main = ("sense_delay", "offset_sigma", "mismatch_read", "wake_up", "power_down_current", "energy_per_read",
             "kickback")
@@ -1199,6 +1236,24 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         + ("both reads were correct. " if sweeps["wake_errors"] == 0 else f"{sweeps['wake_errors']:.0f} reads were wrong. ")
         + f"Across the corners the wake-up is {figure_of('wake_up')} at worst ({run.label}).")
     add("")
+    add("The release-cycle read assumes a reference that keeps running while the macro sleeps, as the bench "
+        "reference does: its source runs while PD is high, and only the macro's switch opens the pin. "
+        "The table gives the current that then enters IREF in each of the first 5 ns after PD's fall, against "
+        f"its settled value (the bias_start bench, extracted, {run.label}).")
+    add("")
+    supplies = sorted({vdd for _, vdd in references})
+    add(table(("Corner", "VDD (V)", *(f"{k} ns (uA)" for k in range(1, 6)), "Settled (uA)"),
+              [(corner, f"{vdd:g}", *(f"{value:.2f}" for value in references[(corner, vdd)]))
+               for corner in corners for vdd in supplies]))
+    add("")
+    reference = by_name["reference_start"]
+    add(f"If the reference starts with the macro instead, the reference_start bench steps the bench "
+        f"reference's own input current on with PD's fall and reads from the release cycle on, until the "
+        f"reads are right. The first correct read comes {figure_of('reference_start')} at worst, against "
+        f"wake_up's {figure_of('wake_up')} and the project's stretch limit of {number(reference.high)} ns "
+        f"({reference.status}; {run.label}). The bench reference alone takes that long to come up from no "
+        f"input at the cold corners, so a reference that sleeps with the macro costs the first reads there.")
+    add("")
     add(f"The lowest panel shows the preamplifier's tail current against its value at the end of the trace, "
         f"seen as the drop across the loads (2 VDD - PRE_P - PRE_N). {TAIL_BUDGET * 1e9:g} ns after PD's fall "
         f"it is {sweeps['tail_error_pct']:+.1f}% from that value, against a budget of "
@@ -1214,8 +1269,11 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     supplies = sorted({vdd for _, vdd in starts})
     within = sum(tail <= row.high for tail, _ in starts.values())
     add(f"When PD falls, the IREF pin, which rested at VDD while it was open, empties its charge onto VBC "
-        f"through the 4 um reference switch, and the bench reference's output mirror, which sat in triode, "
-        f"gives up charge of its own. The tail therefore rises within about 1 ns and then settles from above. "
+        f"through the 6 um reference switch, whose gate is the PD pin itself, and the bench reference's output "
+        f"mirror, which sat in triode, gives up charge of its own. A 100 fF capacitor across the level shift "
+        f"carries the charge on to VBN, where the diode stack drains it, and a 6 fF capacitor from PD_B puts a "
+        f"fixed charge on VBN at the release. The tail therefore rises within about 1 ns and then settles from "
+        f"above. "
         f"The bias_start bench releases PD 1.0 ns after E0, only precharges "
         f"after that, and compares two currents {TAIL_BUDGET * 1e9:g} ns after PD's fall with their values at "
         f"the end of the run: the tail current, seen at the loads, and the current that enters IREF. The "
@@ -1248,21 +1306,30 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
 
     add("### Layout")
     add("")
-    core = run.reports["sa_core"]
-    checks = {name: core["checks"].get(name, {}).get("status", "not run") for name in ("drc", "lvs", "pex")}
-    area = core["figures"].get("sa_core.area_um2")
-    wiring = core["figures"].get("sa_core.wiring_fF")
-    if area is None or wiring is None:
-        raise DatasheetError(f"{run.folder / 'sa_core' / 'report.json'}: no sa_core.area_um2 or sa_core.wiring_fF")
     labels = {"drc": "DRC", "lvs": "LVS", "pex": "extraction"}
-    if all(status == "pass" for status in checks.values()):
-        outcome = "DRC, LVS and extraction passed"
-    else:
-        outcome = ", ".join(f"{labels[key]} ended {status}" for key, status in checks.items())
-    add(f"sa_core covers {area:.1f} um2 with {wiring:.0f} fF of extracted wiring. In the run of sa_core alone "
-        f"({run.label}) {outcome}. The picture is written from the GDS by `make layout`.")
-    add("")
-    add(f"![sa_core layout]({layout.as_posix()})")
+    for cell in ("sa_analog", "sa_core"):
+        report = run.reports[cell]
+        checks = {name: report["checks"].get(name, {}).get("status", "not run") for name in labels}
+        area = report["figures"].get(f"{cell}.area_um2")
+        wiring = report["figures"].get(f"{cell}.wiring_fF")
+        if area is None or wiring is None:
+            raise DatasheetError(f"{run.folder / cell / 'report.json'}: no {cell}.area_um2 or {cell}.wiring_fF")
+        if all(status == "pass" for status in checks.values()):
+            outcome = "DRC, LVS and extraction passed"
+        else:
+            outcome = ", ".join(f"{labels[key]} ended {status}" for key, status in checks.items())
+        if cell == "sa_analog":
+            width, height = outline
+            add(f"The analog top sa_analog is {width:.2f} um wide and {height:.2f} um high, measured from its GDS, "
+                f"and covers {area:.1f} um2 with {wiring:.0f} fF of extracted wiring. From the array's side up it "
+                f"stacks the precharge, sa_core, the output latch, the bias and the control, with VDD and VSS "
+                f"straps in met4 down both edges. In its own run ({run.label}) {outcome}.")
+        else:
+            add(f"sa_core, the preamplifier and the StrongARM, covers {area:.1f} um2 with {wiring:.0f} fF of "
+                f"extracted wiring. In the run of sa_core alone ({run.label}) {outcome}. The pictures are written "
+                f"from the GDS by `make layout`.")
+        add("")
+    add(f"![sa_analog layout]({layouts['sa_analog'].as_posix()}) ![sa_core layout]({layouts['sa_core'].as_posix()})")
     add("")
 
     # Every row
@@ -1270,9 +1337,10 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add("")
     add(f"The table lists every row of the specification and of the project. The figure is the worst as "
         f"signoff judges it (the sigma for offset rows), at the corner named. Run ragsensewake is `signoff run "
-        f"signoff/ragsensewake.toml` and run sa_core is `signoff run signoff/sa_core.toml`, both of "
-        f"{run.label}. Extracted means that the bench simulates sa_core from its layout and the other blocks "
-        f"from their schematics, schematic that it simulates only undrawn blocks. Stretch rows gate nothing.")
+        f"signoff/ragsensewake.toml`, run sa_analog `signoff run signoff/sa_analog.toml` and run sa_core "
+        f"`signoff run signoff/sa_core.toml`, all of {run.label}. Extracted means that the bench simulates the "
+        f"drawn blocks it places from their layouts, schematic that it simulates only undrawn ones. Stretch rows "
+        f"gate nothing.")
     add("")
     add(table(ROW_HEADER, row_lines(found)))
     add("")
@@ -1282,8 +1350,9 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add("")
     add(table(("Port", "Direction", "Function"), ports()))
     add("")
-    add("Load DOUT with at most 10 fF and feed IREF from a current source that can sit at VDD while the pin is "
-        "open. Every bench drives the inputs through 100 Ohm with 80 ps edges.")
+    add("Load DOUT with at most 10 fF and feed IREF from a current source that keeps running while PD is high "
+        "and can sit at VDD while the pin is open (see Wake-up). Every bench drives the inputs through 100 Ohm "
+        "with 80 ps edges.")
     add("")
 
     # Input capacitance
@@ -1299,8 +1368,8 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add("")
     read = max(capacitance["c_bl_read_ff"], capacitance["c_blb_read_ff"])
     add(f"Finding L8 of the Design review estimated about 25 fF of preamplifier gate on each line. The read-state "
-        f"figure of up to {read:.1f} fF holds that gate, the precharge and equalizer devices, 2 fF of estimated "
-        f"wiring and the Miller charge of the pair's drains, which swing against the step.")
+        f"figure of up to {read:.1f} fF holds that gate, the precharge and equalizer devices, the extracted "
+        f"wiring of the analog top and the Miller charge of the pair's drains, which swing against the step.")
     add("")
     add(f"A cell's read current develops the split on your column's capacitance plus this figure. A column "
         f"of 20 fF, for example, develops it at {20 / (20 + read):.2f} of the bare column's rate.")

@@ -14,7 +14,7 @@ xcb VBC VBN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, twice VBC's own g
 xsd VBC VBC VBN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off across the settled level shift, conducts on an overshoot
 * PD_B's rise at the release puts a fixed charge on VBN, so at 1.62 V and cold, where the pin brings
 * least, the tail is up before the split develops and the floating pair does not drift.
-xks PD_B VBN sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.4 $ about 10 fF
+xks PD_B VBN sky130_fd_pr__cap_mim_m3_1 w=1.6 l=2 $ about 6 fF; a larger kick, which grows with VDD, overshoots the tail at 1.98 V and hot and widens the floating split past 62 mV
 
 * diode stack
 xcas VBN VBC mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the tail cascode

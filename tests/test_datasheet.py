@@ -347,6 +347,42 @@ def test_bias_start_missing_from_the_run_fails(tmp_path):
         datasheet.bias_start(bias_run(tmp_path / "three", points), BIAS_CONFIG)
 
 
+def test_reference_currents_from_each_log(tmp_path):
+    print("the current entering IREF 1 to 5 ns after PD's fall and settled, read from each bias_start log")
+    run = bias_run(tmp_path)
+    for (corner, vdd) in BIAS_POINTS:
+        log = tmp_path / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+        log.write_text(log.read_text() + "".join(f"iref_{k}ns_ua = {10 + k / 10 + vdd}\n" for k in range(1, 6))
+                       + "iref_settled_ua = 9.9\n")
+    currents = datasheet.reference_currents(run, BIAS_CONFIG)
+    assert sorted(currents) == sorted(BIAS_POINTS)
+    assert currents[("tt", 1.98)] == pytest.approx([12.08, 12.18, 12.28, 12.38, 12.48, 9.9])
+
+
+def test_reference_currents_missing_figure_fails(tmp_path):
+    print("a bias_start log printed before the bench gave the first 5 ns")
+    with pytest.raises(DatasheetError, match="iref_1ns_ua"):
+        datasheet.reference_currents(bias_run(tmp_path), BIAS_CONFIG)
+
+
+def test_gds_outline(tmp_path):
+    import gdstk
+    library = gdstk.Library()
+    cell = library.new_cell("top")
+    cell.add(gdstk.rectangle((-9.6, 0), (9.6, 103.4), layer=68, datatype=20))
+    library.write_gds(str(tmp_path / "top.gds"))
+    assert datasheet.gds_outline(tmp_path / "top.gds") == pytest.approx((19.2, 103.4))
+
+
+def test_gds_outline_of_an_empty_cell_fails(tmp_path):
+    import gdstk
+    library = gdstk.Library()
+    library.new_cell("top")
+    library.write_gds(str(tmp_path / "top.gds"))
+    with pytest.raises(DatasheetError, match="empty"):
+        datasheet.gds_outline(tmp_path / "top.gds")
+
+
 def test_bias_start_missing_log_fails(tmp_path):
     run = bias_run(tmp_path)
     (tmp_path / "ragsensewake" / "spec" / "bias_start" / "tt_vdd_1.62" / "run.log").unlink()

@@ -10,12 +10,12 @@ ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chi
       │                          res_high_po)       ^ SAE_INT           inverters,
       └── sa_precharge <── PCH_N                    │                   NOR latch)
  PD, PCH, SAE ──> sa_ctrl ──PCH_N, SAE_INT, PDI, PDI_B, READY
-                    │  VDDS (pfet_01v8_hvt header), SEQ_RST_N (released by a VDDS detector)
+                    │  VDDS (pfet_01v8_hvt header, held at VSS in power-down), SEQ_RST_N (released by a VDDS detector)
                     v
  CLK ──────────> wake_seq (SystemVerilog, sky130_fd_sc_hd on VDDS) ──SEQ_READY, SEQ_HOLD──> sa_ctrl
 ```
 
-The preamplifier and latch form sa_core, the drawn block (`layout/sa_core.py`). Every block is hand-written SPICE in `spice/`, with the reason for each device's size beside it. The blocks that are not drawn have estimated wire loads in a separate file per block that the level above instantiates; the core's children have none, since the benches simulate the core from its extracted layout. The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd, and its routed netlist of kit cells is what the transistor benches simulate. A real-number SystemVerilog model of the sense path (`rtl/sa_model.sv`) is fitted at each corner from block simulations and held to the extracted transistors. The datasheet is `doc/datasheet.md`.
+The preamplifier and latch form sa_core. Every block is hand-written SPICE in `spice/`, with the reason for each device's size beside it, and every analog block is drawn (see Layout): the analog top sa_analog stacks them in a slice 19.2 um wide, the span of sixteen 1.2 um columns, and every bench that places the macro simulates it extracted flat, with its real wiring. Only sa_core's own configuration keeps estimated wire loads for the bias and control blocks around the core (`spice/sa_bias_wires.spice`, `spice/sa_ctrl_wires.spice`, `spice/sa_core_wires.spice`). The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd, and its routed netlist of kit cells is what the transistor benches simulate. A real-number SystemVerilog model of the sense path (`rtl/sa_model.sv`) is fitted at each corner from block simulations and held to the extracted transistors. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
@@ -69,7 +69,7 @@ bash .ci/setup && make sim
 bash .ci/setup && make test
 ```
 
-`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also takes the sequencer through the OpenROAD flow into `build/flow/` and draws the core's GDS into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, and sa_core's layout alone), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (703 s for the run behind the results table).
+`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also takes the sequencer through the OpenROAD flow into `build/flow/` and draws every block's GDS and the analog top's into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, the analog top's and sa_core's), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (703 s for the run behind the results table).
 
 The project needs `signoff`, the sign-off command of this workplace, which is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
 
@@ -80,7 +80,7 @@ The project needs `signoff`, the sign-off command of this workplace, which is no
 | `make test` | pytest, `signoff run` of every configuration, the pending list |
 | `make latch-offset` | the StrongARM alone, 30 mismatch samples at its working common mode |
 | `make standby-breakdown` | power-down current of each block at ff_hot |
-| `make layout` | draws build/gds/sa_core.gds, writes doc/sa_core_layout.png from it, and runs `signoff run signoff/sa_core.toml` |
+| `make layout` | draws every block's GDS and the analog top's into build/gds/, writes doc/sa_core_layout.png and doc/sa_analog_layout.png from them, and runs `signoff run` on signoff/sa_core.toml and signoff/sa_analog.toml |
 | `make crossings` | the benches at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`, JOBS parallel runs, default 6); recorded in doc/crossings.md |
 | `make model-check` | model_check at the locked corner of the process CORNER, at -40 C and 85 C: the model's fit and its sense delay against the transistors', for example `make model-check CORNER=ff` |
 | `make datasheet` | doc/datasheet.md, its plots and the results table above, from the last `signoff run` (build/signoff, or RUN_DIR) and its own sweeps (`benches/datasheet.toml`, about 4 minutes on 2 cores); RUN names the run in the text |
@@ -114,19 +114,21 @@ The first read after a power-down can be the read of the release cycle, the cycl
 
 ## Bias start
 
-When PD falls, the IREF pin, which rests at VDD while the reference is opened, empties its 50 fF onto VBC through a 4 um pfet_01v8_hvt switch, and a 4 um pull-up drives PDI_B, so the precharge, the footer and the bias come on within about 0.5 ns of the release at ss_cold (a scratch copy of the bias deck in `signoff sim`, sa_core extracted, `doc/notes/pd-buffer-slow.md`). The tail current rises within about 1 ns and then settles from above (the wake-up plot of `doc/datasheet.md`). That order matters for the release-cycle read: while the tail falls, the preamplifier's Miller charge widens the floating split, whereas a tail that is still rising narrows it. The bench bias_start prints the tail current's error 4.5 ns after PD's fall (seen at the preamplifier's loads) and the error of the current entering IREF at the same time. The plan's budget of 2% is a stretch row of the project and is not met. A start-up clamp that took part of the pin's charge away brought the tail closer to 2% at 4.5 ns, but it left the tail rising when the split drivers released the pair, and mismatch samples then read the release-cycle split below 58 mV. It was taken out again (`doc/notes/bias-start-reference.md`).
+When PD falls, the IREF pin, which rests at VDD while the reference is opened, empties its 50 fF onto VBC through a 6 um pfet_01v8_hvt switch whose gate is the PD pin itself. A 100 fF MIM capacitor across the 40 kOhm level shift carries that charge on to VBN at once, where the diode stack drains it, and an LVT diode across the shift caps its overshoot; a 6 fF MIM capacitor from PD_B puts a fixed charge on VBN at the release, so the tail is up early at 1.62 V and cold. This is the mend of the release-cycle read's kickback (`doc/notes/release-cycle-kickback.md`): the tail is near its settled value at the release cycle's SAE instead of 30 to 90% high. The bench bias_start prints the tail current's error 4.5 ns after PD's fall (seen at the preamplifier's loads), the error of the current entering IREF at the same time, and that current in each of the first 5 ns. The plan's budget of 2% is a stretch row of the project and is still not met; the current entering IREF from the bench reference is itself 7 to 19% off at 4.5 ns (`doc/notes/bias-start-reference.md`).
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. The macro's benches (wake_read, delay, offset, standby, standby_breakdown, energy, bias_start) are written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent. Edit the plan there and run `python3 benches/make_decks.py`. core_decision, the model's block decks (`model_preamp.cir`, `model_core.cir`) and the datasheet's decks (`input_cap.sp`, `preamp_noise.sp`, `wake_trace.sp`) are written by hand. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. In the macro's benches the bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
+The benches are plain ngspice decks in `benches/`. The macro's benches (wake_read, delay, reference_start, analog_read, offset, standby, standby_breakdown, energy, bias_start) are written by `benches/make_decks.py` from one cycle plan, so that their timing stays consistent. Edit the plan there and run `python3 benches/make_decks.py`. core_decision, the model's block decks (`model_preamp.cir`, `model_core.cir`) and the datasheet's decks (`input_cap.sp`, `preamp_noise.sp`, `wake_trace.sp`) are written by hand. They are run by `signoff`, which supplies the models, corners and seeds. Each bench starts in power-down, feeds its signals through 100 Ohm with 80 ps edges, and loads DOUT with 10 fF. In the macro's benches the bitline pair carries sixteen 6T cells of kit devices on their own supply, with about 20 fF of wire each (`benches/column.spice`). The reference current comes from a pfet_01v8 cascode mirror on its own supply at the VDD level (`benches/bench_reference.spice`).
 
 | Bench | What it does | Prints |
 |---|---|---|
 | wake_read | Analog top beside the sequencer co-simulated in Icarus through d_cosim. Wakes and writes a pattern, powers down in the cycle after the last write (one line of the pair low), releases PD 1.0 ns after the edge and reads the sixteen cells from the release cycle on, with a 75 ps word-line pulse (about 60 mV at the slowest corner), then writes the complement and reads it back | errors, wake_ns, split_first_mv, split_settled_mv |
-| delay | Top with the sequencer as kit cells. A read of a 1 in the release cycle (PD falls 1.0 ns after the edge, and DOUT rises from its power-down level), then a read of a 0, each with a 60 mV split set by bench transmission gates (2 um pass devices with 1 um dummies) that open 1 ns before SAE | delay_ns, split_mv, kickback_mv, errors |
+| delay | Top with the sequencer as kit cells. A read of a 1 in the release cycle (PD falls 1.0 ns after the edge, and DOUT rises from its power-down level), then a read of a 0, each with a 60 mV split set by bench transmission gates (2 um pass devices with 1 um dummies) that open 1 ns before SAE | delay_ns, split_mv, kickback_mv, release_kickback_mv, errors |
 | offset | Python bisection on the split of the release-cycle read, one ngspice process a sample (`ragsensewake/offset.py` with `benches/offset.cir`) | offset_mv |
 | standby | PD held from a settled operating point with CLK running, VDD and IREF currents over whole cycles, then a release 0.1 ns after the edge, a read in the release cycle and one more | idd_na, i_vdd_na, i_iref_na, iref_pin_max, ready_pd_mv, ready_frac, release_ns, wake_ns, errors |
-| bias_start | Release 1.0 ns after the edge with only precharge after it; the tail current (seen at the preamplifier's loads), the reference current, VBN and VBC 4.5 ns after PD's fall against their settled values | tail_error_pct, iref_error_pct, vbn_error_mv, vbc_error_mv |
+| reference_start | As delay, but the bench reference's own input current steps on with PD's fall; five reads of alternating bits from the release cycle on | first_correct_ns, errors |
+| analog_read | sa_analog alone (configuration signoff/sa_analog.toml) with the sequencer's ports held by sources: a release-cycle read of each polarity at 60 mV from its real bias and control | decision_ns, sense_ns, errors |
+| bias_start | Release 1.0 ns after the edge with only precharge after it; the tail current (seen at the preamplifier's loads), the reference current, VBN and VBC 4.5 ns after PD's fall against their settled values, and the current entering IREF 1 to 5 ns after PD's fall | tail_error_pct, iref_error_pct, vbn_error_mv, vbc_error_mv, iref_1ns_ua to iref_5ns_ua, iref_settled_ua |
 | energy | Wakes, writes four cells, then twelve reads at 100 MHz; energy over the last ten | energy_pj, errors |
 | model_check | Fits the model at the corner from block simulations, runs it in Icarus on the delay bench's protocol and runs the delay bench itself (`ragsensewake/model_check.py`, see Model below) | the fitted parameters, model_delay_ns, transistor_delay_ns, delay_error_pct, model_wake_ns, transistor_wake_ns, wake_error_pct |
 | logic_bench | Self-checking Icarus testbenches of the sequencer (`rtl/wake_seq_tb.sv`) and of the model around it (`rtl/sa_model_tb.sv`), each with a reset test that fails on any unknown output | failures |
@@ -139,15 +141,27 @@ The checks of the bench parts (`tests/cases/periph_*.sp`: column writes and read
 
 ## Layout
 
-`layout/sa_core.py` draws sa_core with gdstk, by coordinates, with a few primitives of its own (`make layout`, or `python3 layout/sa_core.py build/gds/sa_core.gds`). The LVT input pair is a cross-quad with end dummies; tail and cascode units are interleaved; the res_high_po loads are interdigitated with dummy strips; the StrongARM's pairs are split into mirrored islands A B B A with dummies, so every drain strip has the same neighbours and the same junction area; p-tap and n-tap guard rings surround the devices; every differential net is routed as a mirrored pair; a VSS shield runs between BL/BLB and every latch net; the ports are labelled on metal in the top cell. `layout/plot.py` writes the picture below from the GDS with KLayout's Python module (`doc/sa_core_layout.png`, a generated file).
+Every analog block is drawn by one short script in `layout/`, with gdstk, by coordinates, on the shared primitives of `layout/primitives.py` (the MOS island with its contact rows, gate contacts, the res_high_po strip, the MIM capacitor, tap bars, vias and port labels). `make layout` draws them all into `build/gds/`, writes the pictures, and runs `signoff run` on `signoff/sa_core.toml` and `signoff/sa_analog.toml`; `python3 layout/BLOCK.py build/gds/BLOCK.gds` draws one.
 
-![sa_core layout](doc/sa_core_layout.png)
+| Block | Script | Size (um) | Matching and placement |
+|---|---|---|---|
+| sa_precharge | `layout/sa_precharge.py` | 13.35 x 4.00 | two-finger hvt pull-ups mirrored under BL and BLB, the equalizer on the centre line |
+| sa_core | `layout/sa_core.py` | 14.37 x 67.00 | the LVT input pair as a cross-quad with end dummies; tail and cascode units interleaved; the res_high_po loads interdigitated with dummy strips; the StrongARM's pairs in mirrored islands A B B A with dummies; guard rings; every differential net a mirrored pair; a VSS shield between BL/BLB and every latch net |
+| sa_srlatch | `layout/sa_srlatch.py` | 9.00 x 9.83 | the matched input inverters mirrored about the centre line under S_B and R_B, the NOR latch and driver in a second tier |
+| sa_bias | `layout/sa_bias.py` | 14.91 x 9.97 | the 40 kOhm level shift in four horizontal strips between dummies, under the 7 x 7 um MIM capacitor; the diode, tail replicas, footer replica, clamps and the three-finger switch in one row above; the 6 fF start-up MIM beside them |
+| sa_ctrl | `layout/sa_ctrl.py` | 14.80 x 11.00 | two PMOS rows in one n-well with the gates contacted in the channel between them; every PMOS that is off in power-down in 1.26 um fingers (`doc/notes/ctrl-rail-leak.md`) |
 
-`signoff/sa_core.toml` signs off the core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS by Netgen, extraction with capacitance only, and the rows core_decision and core_decision_errors at the macro's six corners. The macro's configuration lists sa_core with its layout key, so every bench that instantiates the core (wake_read, delay, offset, standby, energy) simulates the extracted netlist; sa_preamp and sa_latch stay listed as schematics for latch_offset, which simulates the latch alone. No GDS or extraction output is committed.
+`layout/sa_analog.py` assembles the analog top: the blocks stacked from the array's side (precharge, core, output latch, bias, control), VDD and VSS straps in met4 down both edges with each block tied on by its own pin, and the nets between blocks drawn by coordinates (VBN and VBC down a met3 lane on the left, PDI_B, SAE_INT and PCH_N in met4 over the blocks' edges, DOUT and IREF up a met3 lane on the right to the top edge). It labels the inner nets that benches probe (vbn, vbc, latp, latn, pch_n, sae_int, pdi, pdi_b) with text alone, so they keep their names in any extraction and are no ports. It prints its width, height and area, measured from the GDS: 19.20 x 103.40 um, 1985.3 um2, inside the sixteen 1.2 um columns' 19.2 um. `layout/plot.py` writes the pictures from the GDS with KLayout's Python module (generated files).
+
+![sa_analog layout](doc/sa_analog_layout.png) ![sa_core layout](doc/sa_core_layout.png)
+
+`signoff/sa_analog.toml` signs off the analog top: DRC with the kit's KLayout deck and Magic's full rules, LVS by Netgen, extraction with capacitance only, and three rows on sa_analog alone at the macro's six corners, from a release-cycle read of each polarity at 60 mV with its real bias and control (`benches/analog_read.sp`, the sequencer's ports held by sources): analog_decision, analog_sense_delay and analog_read_errors. `signoff/sa_core.toml` signs off the core alone as before, with core_decision and core_decision_errors.
+
+The macro's configuration lists sa_analog and each block with its layout key. A bench that places the macro simulates the analog top extracted flat with its real wiring; a deck that holds a block alone (the model's decks, the noise deck) simulates that block's own extraction. signoff accepts the parent beside its drawn children. Inside the flat analog top, a net of a child keeps its instance's name, as in `xdut.xana.xcore_pre_p`. sa_preamp and sa_latch stay listed as schematics for latch_offset and the tables, which simulate the latch alone outside CI. No GDS or extraction output is committed.
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt draws the sequencer's rail header as a standard-VT pfet_01v8 and must fail power_down_current; sync_reset gives the sequencer a synchronous reset and must fail logic_bench; latch_clock_driver_long draws the pull-up of sa_ctrl's latch clock driver 1.5 um long in place of 0.15 um and must fail model_sense_delay. The model is fitted from that block, so model_delay and model_wake follow the fault wherever the transistors still read. Run by hand on a patched copy of the tree with `signoff sim` of model_check, the fault gave a model delay of 2.588 ns at ss_cold and 85 C, where the transistors' release-cycle read also made no StrongARM decision within 2 ns of SAE, and 1.665 ns at tt and 1.199 ns at ff_hot (85 C) with both of those rows met. pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS.
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt makes the sequencer's rail header a standard-VT pfet_01v8, in the schematic and in sa_ctrl's layout (its fingers lose their HVTP), and rebuilds the GDS with `make -B build/gds/sa_analog.gds`; it must fail power_down_current. sync_reset gives the sequencer a synchronous reset and must fail logic_bench. latch_clock_driver_long gives the pull-up of sa_ctrl's latch clock driver a gate 1.5 um long in place of 0.15 um and must fail model_sense_delay. Four such fingers do not fit in sa_ctrl's drawn row, so this patch is made in the schematic alone, and it takes sa_ctrl's layout key out of the copy's configuration, so that the model's decks simulate the patched schematic; the analog top stays extracted from its unchanged layout. The model is fitted from that block, so model_delay and model_wake follow the fault wherever the transistors still read. pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS.
 
 ## Sequencer
 
@@ -241,7 +255,7 @@ where the preamplifier's output follows the split with the pole tau_pre, and its
 
 | Parameter | Meaning | Fitted from |
 |---|---|---|
-| GAIN | preamplifier gain, differential | DC sweep of sa_preamp with the StrongARM's inputs as load, 0 to 30 mV (`benches/model_preamp.cir`) |
+| GAIN | preamplifier gain, differential | DC sweep of the extracted sa_core with its latch in reset, so the StrongARM's inputs and the core's wiring load the preamplifier, 0 to 30 mV (`benches/model_preamp.cir`) |
 | TAU_PRE_NS | preamplifier output pole | AC analysis of the same circuit |
 | T0_NS, TAU_REGEN_NS, V_SAT_V | StrongARM decision with its input pair fully steered, regeneration time constant, input imbalance at which the pair steers fully | the extracted core's decision time at splits of 10, 15, 20 and 30 mV of each polarity, between its own bias, control and output latch (`benches/model_core.cir`) |
 | T_CTRL_NS | SAE pin to the latch clock | sa_ctrl in the same deck |
@@ -300,4 +314,4 @@ The package `ragsensewake/` holds the measurement code (crossings with their edg
 
 ## Open items
 
-`signoff/pending` holds what is not met or not settled. Today that is the project's stretch row bias_start, printed only: the tail current 4.5 ns after PD's fall is far from the 2% of its settled value that the plan budgets, because the current entering IREF from the bench reference is itself far from its settled value then (see Bias start). `make test` prints the list.
+`signoff/pending` holds what is not met or not settled, and `make test` prints it. Today that is two stretch rows of the project, printed only. bias_start: the tail current 4.5 ns after PD's fall is still far from the 2% of its settled value that the plan budgets, because the current entering IREF from the bench reference is itself off then (see Bias start). reference_start: with the bench reference's own input started at PD's fall, the first correct read at ss_cold comes later than 20 ns after the release, because the bench reference alone takes that long to come up there; the macro assumes a reference that keeps running (see Ports and the datasheet's Wake-up). The macro's top with the sequencer's block and its LEF, the column slice with its 16 to 1 multiplexer and the self-timed read come next.
