@@ -14,14 +14,14 @@ set_timing_derate -late 1.05
 
 # Name the measured release of the VDDS detector in sa_ctrl
 # release_slow and release_fast are the standby bench's release_ns, from the CLK edge to
-# seq_rst_n's rise, at ss_cold and ff_hot (signoff sim of standby on 2026-12-25, sa_core
-# extracted, this flow's netlist on VDDS), with PD launched pd_measured after the edge.
-# The slews are the 20 to 80% rise of seq_rst_n in the same two runs' waveforms. seq_rst_n
-# also drives the latch clock gate in sa_ctrl, which slows its edge.
-set release_slow 0.815
-set release_fast 0.517
-set release_slew_slow 0.332
-set release_slew_fast 0.165
+# seq_rst_n's rise, at ss_cold and ff_hot (signoff sim of standby on 2026-12-26, analog top
+# extracted, this flow's netlist on VDDS), with PD launched pd_measured after the edge,
+# rounded outwards. The slews are the 20 to 80% rise of seq_rst_n in the same two runs'
+# waveforms. seq_rst_n also drives the latch clock gate in sa_ctrl, which slows its edge.
+set release_slow 1.080
+set release_fast 0.600
+set release_slew_slow 0.427
+set release_slew_fast 0.208
 set pd_measured 0.1
 
 # Name the PD launch window after the edge

@@ -154,6 +154,16 @@ def describe(read):
     return f"line {row.line} ({row.kind} at {row.sae_ns:g} ns, expecting {row.expected}): {state}"
 
 
+def judge_all(bench, rows):
+    """Judge every read of the schedule, printing each verdict."""
+    reads = []
+    for row in rows:
+        read = bench.judge(row)
+        print(describe(read), file=sys.stderr)
+        reads.append(read)
+    return reads
+
+
 def split_at(bench, read):
     """BL minus BLB at SAE in mV, positive in the direction of the expected bit."""
     at = read.sae if read.sae is not None else read.row.sae_ns * 1e-9
@@ -167,12 +177,7 @@ def wake(bench, rows, splits=False):
     if len(firsts) != 1:
         raise ScheduleError(f"wake mode needs exactly one read of kind first, found {len(firsts)}")
 
-    # Judge every read
-    reads = []
-    for row in rows:
-        read = bench.judge(row)
-        print(describe(read), file=sys.stderr)
-        reads.append(read)
+    reads = judge_all(bench, rows)
     errors = sum(not read.correct for read in reads)
 
     # Time the first read after the wake
@@ -210,12 +215,7 @@ def settle(bench, rows):
     if rows[0].kind != "first" or any(row.kind == "first" for row in rows[1:]):
         raise ScheduleError("settle mode needs exactly one read of kind first, the release-cycle read, ahead of the rest")
 
-    # Judge every read
-    reads = []
-    for row in rows:
-        read = bench.judge(row)
-        print(describe(read), file=sys.stderr)
-        reads.append(read)
+    reads = judge_all(bench, rows)
     errors = sum(not read.correct for read in reads)
 
     # Time the first read of the run of right reads that lasts to the end. A right read after a
@@ -261,12 +261,7 @@ def delay(bench, rows):
     if sorted(row.expected for row in measured) != [0, 1]:
         raise ScheduleError("delay mode needs two measured reads, one expecting 0 and one expecting 1")
 
-    # Judge every read
-    reads = []
-    for row in rows:
-        read = bench.judge(row)
-        print(describe(read), file=sys.stderr)
-        reads.append(read)
+    reads = judge_all(bench, rows)
     wrong = {read.row.line for read in reads if not read.correct}
 
     # Measure each measured read

@@ -201,11 +201,11 @@ At WAKE_CYCLES of 0 the sequencer has no register-to-register path. Its timed pa
 | Port | Constraint | Reason |
 |---|---|---|
 | clk | 10 ns period, 80 ps edges | the benches' clock |
-| rst_n | input delay 1.715 ns max and 0.517 ns min, 20 to 80% rise 0.332 ns max and 0.165 ns min | release of the VDDS detector in sa_ctrl (below) |
+| rst_n | input delay 1.980 ns max and 0.600 ns min, 20 to 80% rise 0.427 ns max and 0.208 ns min | release of the VDDS detector in sa_ctrl (below) |
 | ready | at sa_ctrl's input within 9.0 ns of the edge, 4 fF load | sa_ctrl's isolation stage and the READY pin need the rest of the cycle before E1 |
 | pch_hold | at sa_ctrl's input within 1.5 ns of the edge, 4 fF load, only where a register drives it (WAKE_CYCLES of 1 or more) | the precharge phase ends at 2 ns |
 
-The standby bench prints release_ns, the time from the CLK edge that launched PD's fall to the rise of seq_rst_n. With PD launched 0.1 ns after the edge, the start of the launch window, it reads 0.815 ns at ss_cold and 0.517 ns at ff_hot (`signoff sim` of standby on 2026-12-25, sa_core extracted, this netlist on VDDS). PD may come up to 1.0 ns after the edge, so the input delay runs from 0.517 to 0.815 + 0.9 ns. The slews are the 20 to 80% rise of seq_rst_n in the same two runs' waveforms, 0.332 and 0.165 ns, slower than a bare inverter's because seq_rst_n also drives the latch-clock gate in sa_ctrl. These figures are named values at the top of the release constraints in the SDC.
+The standby bench prints release_ns, the time from the CLK edge that launched PD's fall to the rise of seq_rst_n. With PD launched 0.1 ns after the edge, the start of the launch window, it reads 1.079 ns at ss_cold and 0.601 ns at ff_hot (`signoff sim` of standby on 2026-12-26, analog top extracted, this netlist on VDDS), and the SDC rounds them outwards to 1.080 and 0.600 ns. The drawn sa_ctrl releases later than its schematic did (0.815 and 0.517 ns on 2026-12-25). PD may come up to 1.0 ns after the edge, so the input delay runs from 0.600 to 1.080 + 0.9 ns. The slews are the 20 to 80% rise of seq_rst_n in the same two runs' waveforms, 0.427 and 0.208 ns, slower than a bare inverter's because seq_rst_n also drives the latch-clock gate in sa_ctrl. These figures are named values at the top of the release constraints in the SDC.
 
 The bench logic_flow (`bash flow/run.sh`) runs the flow as above, then times `6_final.odb` in OpenROAD at each corner alone. Each session extracts the routed wires with OpenRCX from the kit's max (slow) or min (fast) calibre rules, reads the SDC, and has recovery and removal checks switched on (`sta_recovery_removal_checks_enabled`). The bench prints each check of the reset pins and the outputs, then setup_slack_ns and hold_slack_ns, each the worse corner with recovery and removal included, and route_violations, the markers in the detailed router's report `5_route_drc.rpt`. An output whose only driver is the HI or LO pin of the platform's tie cell (conb_1) is printed as constant, with its value and tie cell, and is not timed. Reports and logs are in `build/flow/timing/`. The bench exits with an error when the flow stops, a report is missing, or a reset pin or any other output is not timed both ways at a corner, so an infinite slack never passes.
 
@@ -234,12 +234,12 @@ The final GDS was checked by hand on 2026-12-25 with Magic's full rules (the kit
 
 The same check of the previous block's GDS flags licon.8a six times, two inside each of its three clkdlybuf4s15_1 port buffers. The flow's KLayout deck (`make drc` in `build/flow`, run by hand with the deck's threads set to 1) finds no marker in `6_final.gds`. Note that this deck checks only the back-end layers and the grid (its FEOL group is off), so it can't see a rule such as licon.8a.
 
-The standby runs behind the release figures above, each a `signoff sim` of standby at one corner on 2026-12-25 with this netlist, sa_core extracted and the blocks around it from their schematics, with PD released 0.1 ns after the edge:
+The standby runs behind the release figures above, from one `signoff sim` of standby at every corner on 2026-12-26 with this netlist and the analog top extracted, with PD released 0.1 ns after the edge:
 
 | Corner | Figures |
 |---|---|
-| ff_hot | idd_na 1.139 nA (0.734 nA with CLK running, 1.139 nA with CLK held), ready_frac 1, errors 0, release_ns 0.517 |
-| ss_cold | idd_na 0.092 nA (-0.242 nA with CLK running, 0.092 nA with CLK held), ready_frac 1, errors 0, release_ns 0.815 |
+| ff_hot | idd_na 1.468 nA (0.750 nA with CLK running, 1.468 nA with CLK held), ready_frac 1, errors 0, release_ns 0.601 |
+| ss_cold | idd_na 0.121 nA (-0.417 nA with CLK running, 0.121 nA with CLK held), ready_frac 1, errors 0, release_ns 1.079 |
 
 The macro's other figures with this netlist are those of the results table above.
 

@@ -2,12 +2,13 @@
 
 The specification's five corners take each process with one supply, one temperature and one R and C
 extreme. `make crossings` runs the macro's benches, outside CI, at the crossings that its ranges also allow,
-from `benches/crossings.toml`, which includes the macro's configuration and adds three corners:
+from `benches/crossings.toml`, which includes the macro's configuration and adds four corners:
 
 | Crossing | Transistors | VDD | Temperature | R and C |
 |---|---|---|---|---|
 | ss_cold (locked corner) | ss | 1.62 V | -40 C | high |
 | ff_hot_low_supply | ff | 1.62 V | 85 C | low |
+| ff_low_supply_high_rc | ff | 1.62 V | 85 C | high |
 | ss_hot_low_rc | ss | 1.62 V | 85 C | low |
 | ff_cold_high_rc | ff | 1.98 V | -40 C | high |
 | ff_hot_high_rc (a corner of the macro's configuration) | ff | 1.98 V | 85 C | high |
@@ -93,3 +94,25 @@ core decision), has less kickback (2.60 against 4.22 mV), a systematic offset of
 
 Negative idd figures with CLK running are the clock's charge returned to VDD over the averaged cycles
 (design review L7); the row takes the larger of the two averages.
+
+## Run 5: the analog top extracted
+
+`make crossings JOBS=7` on 2026-12-26 at commit 992ea98 (12 min 46 s), with the macro's configuration as it stands: every bench that places the macro simulates the analog top extracted flat from its layout (capacitance only), with every block drawn, and the sequencer's kit cells from their netlists. It adds the crossing ff_low_supply_high_rc (ff, 1.62 V, 85 C, high R and C) of design review L19, and its last command runs the delay bench there at -40 C and 85 C with 30 mismatch samples each (run folder build/crossings/release_split).
+
+| Crossing | wake_read wake_ns | delay, worst of -40 C and 85 C | kickback | release-cycle kickback | standby idd_na (CLK running / held) | offset, no mismatch | core_decision | wrong reads |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 6.29 ns | 1.534 ns | 0.73 mV | 0.60 mV | 0.12 nA (-0.42 / 0.12) | 0.27 mV | 0.468 ns | 0 |
+| ff_hot_low_supply | 5.91 ns | 1.072 ns | 0.79 mV | 0.60 mV | 0.98 nA (0.40 / 0.98) | -0.59 mV | 0.440 ns | 0 |
+| ff_low_supply_high_rc | 5.91 ns | 1.054 ns | 1.31 mV | 1.31 mV | 0.98 nA (0.40 / 0.98) | -0.35 mV | 0.431 ns | 0 |
+| ss_hot_low_rc | 6.41 ns | 1.553 ns | 0.61 mV | 0.42 mV | 0.21 nA (-0.38 / 0.21) | -0.43 mV | 0.608 ns | 0 |
+| ff_cold_high_rc | 5.55 ns | 0.756 ns | 3.24 mV | 3.24 mV | 0.26 nA (-0.40 / 0.26) | -0.43 mV | 0.226 ns | 0 |
+| ff_hot_high_rc | 5.64 ns | 0.756 ns | 3.24 mV | 3.24 mV | 1.47 nA (0.75 / 1.47) | -0.51 mV | 0.311 ns | 0 |
+
+With 30 mismatch samples at each crossing's own temperature, no read was wrong in 180 samples (mismatch_read), the release-cycle split at SAE stayed within 58.35 to 61.81 mV, inside the delay bench's 58 to 62 mV window, and the worst sample read a sense delay of 1.625 ns (ss_hot_low_rc) and a release-cycle kickback of 4.67 mV (ff_hot_high_rc). At the crossing of L19, ff_low_supply_high_rc, every one of the 60 samples (30 at -40 C, 30 at 85 C) kept its release-cycle split inside the window, from 58.72 to 60.86 mV, with no wrong read and a release-cycle kickback of at most 1.94 mV; before the mend 8 of 60 samples drifted to 57.3 to 58.0 mV there.
+
+The first pass of this run, with a 10 fF start-up kick in sa_bias, found 2 of 30 samples at ff_hot_high_rc whose release-cycle split widened to 62.08 and 62.17 mV; the kick is now 6 fF (doc/notes/release-cycle-kickback.md), and the table is the second pass.
+
+Every binding row of the specification that these benches judge is met at every crossing: sense delay at most 1.553 ns against 2.0 ns, kickback at most 3.24 mV against 15 mV, power-down current at most 1.47 nA against 20 nA, wake-up at most 6.41 ns against 20 ns (and within the stretch goal of 10 ns), and the project's offset_systematic within 0.59 mV of zero against 1.5 mV. The 30 offset samples at ss_hot_low_rc have a sigma of 4.45 mV (from -10.51 to 5.35 mV), within the binding 6.0 mV but over the stretch goal of 4.0 mV, which the macro's configuration judges at tt alone (3.50 mV at tt in `signoff sim` of offset on 2026-12-26, 30 samples). That miss is listed in `signoff/pending`. Against run 4 the sigma there grew from 3.97 mV; the preamplifier's loads went from 20 to 18 um long in the mend, which lowers its gain, and the StrongARM's tail was halved, but no run separated the two.
+
+Against run 4, the analog top is slower (1.55 against 1.10 ns of sense delay, 0.61 against 0.41 ns of core decision); the StrongARM's tail was halved and the whole analog top's wiring is now extracted, and no run separated the two. Its kickback is at most 3.24 mV against run 4's 2.60 mV. The wake-up figures are not comparable, because run 4 predates the read in the release cycle.
+
