@@ -158,7 +158,9 @@ doc/crossings.md.
        2.58 ns there and 2.93 ns at ss_cold, -40 C, where the transistor read itself fails. The project's
        row model_sense_delay (2 ns) catches it.
      - model_delay and model_sense_delay; the fault latch_clock_driver_long, which must fail
-       model_sense_delay (the clean-clone CI run of 6b09011: model_sense_delay 1.10 ns at most, and the fault caught at 2.93 ns).
+       model_sense_delay (the clean-clone CI run of 6b09011: model_sense_delay 1.10 ns at most, and the fault caught at 2.93 ns;
+       the clean-clone CI run of de92b1a, on the extracted analog top with the fault in sa_ctrl's schematic: 1.533 ns at most, and
+       the fault caught at 2.841 ns).
    * - L4
      - With WAKE_CYCLES of 1 the flow finds no setup or hold path, and a false-pathed reset reads infinite
        slack.
@@ -293,7 +295,7 @@ whole macro drawn and the self-timed read come later, so the cases that wait for
        fails when a command bench's deck places a layout-keyed cell, at any depth of its includes, that
        the bench's list leaves out.
      - offset_systematic and offset_sigma on the extracted analog top, and model_check, in the ``signoff
-       run`` of the macro's configuration ({CI}); tests/test_cells.py in ``make test``.
+       run`` of the macro's configuration (the clean-clone CI run of de92b1a); tests/test_cells.py in ``make test``.
    * - L15
      - DOUT by 7.0 ns after the release needs a sense delay of about 1.1 ns with PD at 0.1 ns, which
        leaves almost no margin, while the delay budget is 1.3 ns.
@@ -346,9 +348,10 @@ the column slice, which comes later.
        each of the first 5 ns after PD's fall at every corner and both supply ends (printed by bias_start).
        The project bench reference_start steps the reference's input on with PD's fall and prints the
        first correct read, as a stretch row of 20 ns, beside wake_up in the datasheet. It is missed at
-       ss_cold, because the bench reference alone, started from no input, delivers under 0.5 uA for some
-       15 ns there; it stays in ``signoff/pending``.
-     - reference_start at every corner ({CI}).
+       ss_cold and sf_cold (36.5 and 26.1 ns), because the bench reference alone, started from no input,
+       delivers under 0.5 uA for some 15 ns at ss_cold; it stays in ``signoff/pending``.
+     - reference_start at every corner (the clean-clone CI run of de92b1a: 5.7 to 6.7 ns at tt, ff_hot, fs_hot
+       and ff_hot_high_rc).
    * - L19
      - The release-cycle bias transient disturbs the floating pair: kickback 8.76 mV against 3.18 mV for the
        settled read at ff_hot_high_rc, 85 C; at the crossing ff, 1.62 V, high R and C, 8 of 60 mismatch
@@ -359,7 +362,7 @@ the column slice, which comes later.
        supply and cold, the 6 um reference switch opens on the PD pin itself, and the preamplifier's 18 um
        loads and a halved StrongARM tail keep the pair out of triode (doc/notes/release-cycle-kickback.md).
        The project row release_kickback holds the release-cycle read's kickback to 5 mV at every corner.
-     - release_kickback on the extracted analog top ({CI}); the crossing ff_low_supply_high_rc in ``make
+     - release_kickback on the extracted analog top (the clean-clone CI run of de92b1a: at most 3.24 mV); the crossing ff_low_supply_high_rc in ``make
        crossings``, both temperature ends, 30 mismatch samples each (doc/crossings.md).
    * - L20
      - The kit's bit cell is 1.2 um wide in its GDS, so sixteen columns span 19.2 um, not 20.96 um.
@@ -367,7 +370,7 @@ the column slice, which comes later.
      - The analog top is drawn at most 19.2 um wide, measured from its GDS: 19.20 x 103.40 um. The macro's
        top with the sequencer's block and its LEF, and the flow die narrowed to fit, come next.
      - layout/sa_analog.py prints its width, height and area; DRC and LVS of sa_analog in ``signoff run
-       signoff/sa_analog.toml`` ({CI}).
+       signoff/sa_analog.toml`` (the clean-clone CI run of de92b1a).
    * - L24
      - The plan budgets off-device leakage with the kit's Liberty figure, about 2.4 nA per um for an off
        pfet_01v8_hvt, where the models give about 0.09 nA per um.
@@ -377,5 +380,5 @@ the column slice, which comes later.
        from 3 um up at ff_hot), and that the switched rail's level followed the header's leak; the off
        PMOS are drawn in 1.26 um fingers and the rail is pulled to VSS in power-down
        (doc/notes/ctrl-rail-leak.md, doc/standby.md).
-     - power_down_current at ff_hot on the extracted analog top ({CI}).
+     - power_down_current at ff_hot on the extracted analog top (the clean-clone CI run of de92b1a: 1.47 nA).
 

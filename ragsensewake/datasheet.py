@@ -753,7 +753,7 @@ def run_folders(out, name, bench):
     return sorted(folder for folder in parent.iterdir() if folder.is_dir())
 
 
-JUDGED = re.compile(r"^line \d+ \(read at [\d.]+ ns, expecting ([01])\): (.+)$")
+JUDGED = re.compile(r"^line \d+ \((?:read|first) at [\d.]+ ns, expecting ([01])\): (.+)$")
 
 
 def judged_reads(log):
@@ -1249,8 +1249,8 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     reference = by_name["reference_start"]
     add(f"If the reference starts with the macro instead, the reference_start bench steps the bench "
         f"reference's own input current on with PD's fall and reads from the release cycle on, until the "
-        f"reads are right. The first correct read comes {figure_of('reference_start')} at worst, against "
-        f"wake_up's {figure_of('wake_up')} and the project's stretch limit of {number(reference.high)} ns "
+        f"reads are right. The first correct read after the release takes {figure_of('reference_start')} at "
+        f"worst, against wake_up's {figure_of('wake_up')} and the project's stretch limit of {number(reference.high)} ns "
         f"({reference.status}; {run.label}). The bench reference alone takes that long to come up from no "
         f"input at the cold corners, so a reference that sleeps with the macro costs the first reads there.")
     add("")

@@ -505,3 +505,11 @@ def test_readme_without_its_markers_fails(tmp_path, body):
     with pytest.raises(DatasheetError):
         datasheet.write_readme_table(readme_rows(), readme)
     assert readme.read_text() == body
+
+
+def test_judged_reads_take_the_release_read(tmp_path):
+    print("the delay bench's post names the release-cycle read 'first' and the next one 'read'")
+    log = tmp_path / "post.log"
+    log.write_text("judging 2 reads\nline 2 (first at 16 ns, expecting 1): correct\n"
+                   "line 3 (read at 26 ns, expecting 0): wrong, DOUT is 1.8 V\nline 4 (prime at 6 ns, expecting 0): correct\n")
+    assert datasheet.judged_reads(log) == [(1, True), (0, False)]

@@ -1,6 +1,6 @@
 # ragsensewake
 
-ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. The macro reads in the cycle in which PD falls: a read started on the same clock edge that launched PD's fall gives valid data 5.94 ns after the release at the slowest corner (extracted core, in the CI run named under Results). A small SystemVerilog sequencer resets itself from the switched rail and raises READY before the next edge.
+ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. The macro reads in the cycle in which PD falls: a read started on the same clock edge that launched PD's fall gives valid data 6.29 ns after the release at the slowest corner (analog top extracted, in the CI run named under Results). A small SystemVerilog sequencer resets itself from the switched rail and raises READY before the next edge.
 
 ```
  IREF 10 uA ──> sa_bias ──VBN,VBC──┐
@@ -21,38 +21,43 @@ The preamplifier and latch form sa_core. Every block is hand-written SPICE in `s
 
 The table below is the datasheet's table of every row (`doc/datasheet.md`), written into this file by `make datasheet` from the same sign-off run. That run is named in the datasheet and in the paragraph below.
 
-The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit 4ff0e48 on a clean clone with an empty HOME on 2026-12-26, which took 703 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 23 spec items and its three planted faults passed, and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every read the benches judge is the read of the release cycle. The stretch row wake_up_stretch is met at every corner (5.94 ns at worst). The project's stretch row bias_start is printed as missed and gates nothing (see Bias start). A later clean-clone `.ci/run` of 5944cda, whose changes since 4ff0e48 are comments, tests and documents, took 711 s and gave the same figures.
+The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 24 spec items and its three planted faults passed, `signoff run signoff/sa_analog.toml` ended SIGNOFF PASS (DRC, LVS, extraction and its 4 spec items), and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every bench that places the macro simulates the analog top extracted from its layout; signoff's notes name only the sequencer's kit cells as simulated from their netlists. Every read the benches judge is the read of the release cycle. The stretch row wake_up_stretch is met at every corner (6.29 ns at worst). Three stretch rows are printed as missed and gate nothing: the specification's offset_sigma_stretch (4.24 mV at tt against 4.0 mV) and the project's bias_start and reference_start; `signoff/pending` gives each figure and reason (see Open items).
 
 <!-- results table: written by make datasheet from the same run as doc/datasheet.md -->
 | Row | Of | What it measures | Limit | Figure | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
 | read_typical | specification | Wrong bits reading back the pattern and its complement after wake-up, typical | at most 0 bits | 0 bits | tt | extracted | ragsensewake | met |
 | read | specification | Wrong bits reading back the pattern and its complement after wake-up | at most 0 bits | 0 bits | tt | extracted | ragsensewake | met |
-| sense_delay | specification | Sense-enable to 50% of valid data, 60 mV bitline split, both ends of the temperature range | at most 2 ns | 1.078 ns | ss_cold 85 C | extracted | ragsensewake | met |
-| offset_sigma | specification | Input-referred offset sigma, no trim | at most 6 mV | 3.807 mV | tt, sigma of 30 samples | extracted | ragsensewake | met |
-| offset_sigma_stretch (stretch) | specification | Input-referred offset sigma, no trim (stretch) | at most 4 mV | 3.807 mV | tt, sigma of 30 samples | extracted | ragsensewake | met |
+| sense_delay | specification | Sense-enable to 50% of valid data, 60 mV bitline split, both ends of the temperature range | at most 2 ns | 1.534 ns | ss_cold 85 C | extracted | ragsensewake | met |
+| offset_sigma | specification | Input-referred offset sigma, no trim | at most 6 mV | 4.236 mV | tt, sigma of 30 samples | extracted | ragsensewake | met |
+| offset_sigma_stretch (stretch) | specification | Input-referred offset sigma, no trim (stretch) | at most 4 mV | 4.236 mV | tt, sigma of 30 samples | extracted | ragsensewake | missed |
 | mismatch_read | specification | Wrong decisions on a 60 mV split, every mismatch sample | at most 0 bits | 0 bits | tt sample 1 | extracted | ragsensewake | met |
-| wake_up | specification | Power-down release to the first correct read | at most 20 ns | 5.937 ns | ss_cold | extracted | ragsensewake | met |
-| wake_up_stretch (stretch) | specification | Power-down release to the first correct read (stretch) | at most 10 ns | 5.937 ns | ss_cold | extracted | ragsensewake | met |
-| power_down_current | specification | Power-down supply current of the macro, array cells excluded | at most 20 nA | 1.139 nA | ff_hot | extracted | ragsensewake | met |
-| energy_per_read | specification | Energy per read at 100 MHz, all bias current counted | at most 2.8 pJ | 1.697 pJ | tt | extracted | ragsensewake | met |
-| kickback | specification | Differential kickback on the bitline pair while the latch fires | at most 15 mV | 8.763 mV | ff_hot_high_rc | extracted | ragsensewake | met |
-| model_delay | specification | Model sense delay against the extracted transistors, both ends of the temperature range | at most 15 % | 3.815 % | sf_cold -40 C | model | ragsensewake | met |
+| wake_up | specification | Power-down release to the first correct read | at most 20 ns | 6.288 ns | ss_cold | extracted | ragsensewake | met |
+| wake_up_stretch (stretch) | specification | Power-down release to the first correct read (stretch) | at most 10 ns | 6.288 ns | ss_cold | extracted | ragsensewake | met |
+| power_down_current | specification | Power-down supply current of the macro, array cells excluded | at most 20 nA | 1.468 nA | ff_hot | extracted | ragsensewake | met |
+| energy_per_read | specification | Energy per read at 100 MHz, all bias current counted | at most 2.8 pJ | 1.781 pJ | tt | extracted | ragsensewake | met |
+| kickback | specification | Differential kickback on the bitline pair while the latch fires | at most 15 mV | 3.242 mV | ff_hot_high_rc | extracted | ragsensewake | met |
+| model_delay | specification | Model sense delay against the extracted transistors, both ends of the temperature range | at most 15 % | 2.923 % | ss_cold -40 C | model | ragsensewake | met |
 | logic_bench | specification | Sequencer self-checking bench and reset test in Icarus | at most 0 checks | 0 checks | tt | RTL | ragsensewake | met |
 | logic_setup_slack | specification | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 ns | 2.999 ns | tt | flow | ragsensewake | met |
-| logic_hold_slack | specification | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.818 ns | tt | flow | ragsensewake | met |
+| logic_hold_slack | specification | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.918 ns | tt | flow | ragsensewake | met |
 | logic_route | specification | Sequencer routed with no violation | at most 0 markers | 0 markers | tt | flow | ragsensewake | met |
-| wake_up_kit_cells | project | Power-down release to the first correct read, sequencer as kit cells on its switched rail, from the settled power-down state | at most 20 ns | 6.841 ns | ss_cold | extracted | ragsensewake | met |
-| offset_systematic | project | Input-referred offset with no mismatch sample, which the sigma of offset_sigma does not judge | -1.5 to 1.5 mV | -0.5078 mV | ff_hot | extracted | ragsensewake | met |
+| wake_up_kit_cells | project | Power-down release to the first correct read, sequencer as kit cells on its switched rail, from the settled power-down state | at most 20 ns | 7.189 ns | ss_cold | extracted | ragsensewake | met |
+| release_kickback | project | Differential kickback on the bitline pair while the latch fires in the release-cycle read | at most 5 mV | 3.242 mV | ff_hot_high_rc | extracted | ragsensewake | met |
+| reference_start (stretch) | project | Power-down release to the first correct read when the reference's own input current starts with PD's fall | at most 20 ns | 36.53 ns | ss_cold | extracted | ragsensewake | missed |
+| offset_systematic | project | Input-referred offset with no mismatch sample, which the sigma of offset_sigma does not judge | -1.5 to 1.5 mV | -0.8203 mV | ff_hot | extracted | ragsensewake | met |
 | standby_reads | project | Wrong bits in the reads after the standby wake-up | at most 0 bits | 0 bits | tt | extracted | ragsensewake | met |
-| standby_wakes | project | READY at the first rising edge that follows PD's release | at least 0.9 of VDD | 1 of VDD | tt | extracted | ragsensewake | met |
-| standby_ready_low | project | READY pin held at VSS while PD is high | at most 50 mV | 0.01304 mV | ss_cold | extracted | ragsensewake | met |
-| standby_iref_pin | project | IREF pin at or below VDD, within the simulator's 10 uV, while the reference is opened in power-down | at least -0.01 mV | -0.002 mV | sf_cold | extracted | ragsensewake | met |
+| standby_wakes | project | READY at the first rising edge that follows PD's release | at least 0.9 of VDD | 1 of VDD | fs_hot | extracted | ragsensewake | met |
+| standby_ready_low | project | READY pin held at VSS while PD is high | at most 50 mV | 0.01984 mV | ss_cold | extracted | ragsensewake | met |
+| standby_iref_pin | project | IREF pin at or below VDD, within the simulator's 10 uV, while the reference is opened in power-down | at least -0.01 mV | 0 mV | ss_cold | extracted | ragsensewake | met |
 | energy_reads | project | Wrong bits among the reads of the energy bench | at most 0 bits | 0 bits | tt | extracted | ragsensewake | met |
-| bias_start (stretch) | project | Preamplifier tail current 4.5 ns after PD's fall, its difference from the settled value, seen at the loads, at both ends of the supply range | at most 2 % | 90.58 % | ff_hot vdd=1.98 | extracted | ragsensewake | missed |
-| model_sense_delay | project | The model's own sense delay at a 60 mV split, fitted at the corner, both ends of the temperature range | at most 2 ns | 1.1 ns | ss_cold 85 C | model | ragsensewake | met |
-| model_wake | project | The model's wake-up (PD's fall to DOUT of the release-cycle read) against the extracted transistors, both ends of the temperature range | at most 15 % | 0.46 % | sf_cold -40 C | model | ragsensewake | met |
-| core_decision | project | Latch clock to the falling StrongARM output at a 60 mV input, sa_core alone, both ends of the temperature range | at most 0.7 ns | 0.4134 ns | ss_cold 85 C | extracted | sa_core | met |
+| bias_start (stretch) | project | Preamplifier tail current 4.5 ns after PD's fall, its difference from the settled value, seen at the loads, at both ends of the supply range | at most 2 % | 37.67 % | ff_hot vdd=1.98 | extracted | ragsensewake | missed |
+| model_sense_delay | project | The model's own sense delay at a 60 mV split, fitted at the corner, both ends of the temperature range | at most 2 ns | 1.533 ns | ss_cold 85 C | model | ragsensewake | met |
+| model_wake | project | The model's wake-up (PD's fall to DOUT of the release-cycle read) against the extracted transistors, both ends of the temperature range | at most 15 % | 0.585 % | ss_cold -40 C | model | ragsensewake | met |
+| analog_decision | project | SAE pin to the falling StrongARM output in a release-cycle read of each polarity at 60 mV, sa_analog alone, both ends of the temperature range | at most 1 ns | 0.7338 ns | ss_cold 85 C | extracted | sa_analog | met |
+| analog_sense_delay | project | SAE pin to 50% of DOUT in the release-cycle read of a 1 at 60 mV, sa_analog alone, both ends of the temperature range | at most 2 ns | 1.344 ns | ss_cold 85 C | extracted | sa_analog | met |
+| analog_read_errors | project | Wrong decisions of sa_analog alone in the release-cycle reads of each polarity | at most 0 decisions | 0 decisions | tt | extracted | sa_analog | met |
+| core_decision | project | Latch clock to the falling StrongARM output at a 60 mV input, sa_core alone, both ends of the temperature range | at most 0.7 ns | 0.5929 ns | ss_cold 85 C | extracted | sa_core | met |
 | core_decision_errors | project | Wrong decisions of sa_core alone at a 60 mV input of each polarity | at most 0 decisions | 0 decisions | tt | extracted | sa_core | met |
 <!-- end of results table -->
 
@@ -69,7 +74,7 @@ bash .ci/setup && make sim
 bash .ci/setup && make test
 ```
 
-`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also takes the sequencer through the OpenROAD flow into `build/flow/` and draws every block's GDS and the analog top's into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, the analog top's and sa_core's), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (703 s for the run behind the results table).
+`.ci/setup` installs the system packages that are missing and builds the Python environment in `build/venv`. `make sim` runs the wake-and-read bench at one corner (CORNER, VDD and TEMP, default tt, 1.8 and 27), for example `make sim CORNER=ss VDD=1.62 TEMP=-40`. `make build` (which `make test` runs first) also takes the sequencer through the OpenROAD flow into `build/flow/` and draws every block's GDS and the analog top's into `build/gds/`. `make test` runs the pytest suite, then `signoff run` on each configuration in `signoff/` (the macro's, the analog top's and sa_core's), and prints `signoff/pending`. CI calls `.ci/run`, which runs the second command and prints its elapsed time (785 s, about 13 minutes, for the run behind the results table, against the 30 minutes CI aims at).
 
 The project needs `signoff`, the sign-off command of this workplace, which is not part of the repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, its last line is SIGNOFF OPEN.
 
@@ -161,7 +166,7 @@ The macro's configuration lists sa_analog and each block with its layout key. A 
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt makes the sequencer's rail header a standard-VT pfet_01v8, in the schematic and in sa_ctrl's layout (its fingers lose their HVTP), and rebuilds the GDS with `make -B build/gds/sa_analog.gds`; it must fail power_down_current. sync_reset gives the sequencer a synchronous reset and must fail logic_bench. latch_clock_driver_long gives the pull-up of sa_ctrl's latch clock driver a gate 1.5 um long in place of 0.15 um and must fail model_sense_delay. Four such fingers do not fit in sa_ctrl's drawn row, so this patch is made in the schematic alone, and it takes sa_ctrl's layout key out of the copy's configuration, so that the model's decks simulate the patched schematic; the analog top stays extracted from its unchanged layout. The model is fitted from that block, so model_delay and model_wake follow the fault wherever the transistors still read. pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS.
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, never a switch in the product. header_standard_vt makes the sequencer's rail header a standard-VT pfet_01v8, in the schematic and in sa_ctrl's layout (its fingers lose their HVTP), and rebuilds the GDS with `make -B build/gds/sa_analog.gds`; it must fail power_down_current. sync_reset gives the sequencer a synchronous reset and must fail logic_bench. latch_clock_driver_long gives the pull-up of sa_ctrl's latch clock driver a gate 1.5 um long in place of 0.15 um and must fail model_sense_delay. Four such fingers do not fit in sa_ctrl's drawn row, so this patch is made in the schematic alone, and it takes sa_ctrl's layout key out of the copy's configuration, so that the model's decks simulate the patched schematic; the analog top stays extracted from its unchanged layout. The model is fitted from that block, so model_delay and model_wake follow the fault wherever the transistors still read. pair_drains_swapped (in sa_core's configuration) takes the lower row of the input pair's drains to the same outputs as the upper row's, and must fail LVS. In the CI run named under Results every fault was caught: header_standard_vt by a power-down current of 256.5 nA at ff_hot, sync_reset by 63 failed checks of logic_bench, latch_clock_driver_long by a model sense delay of 2.841 ns at ss_cold and -40 C (6 of 12 points over 2 ns), and pair_drains_swapped by LVS.
 
 ## Sequencer
 
@@ -209,17 +214,17 @@ The standby bench prints release_ns, the time from the CLK edge that launched PD
 
 The bench logic_flow (`bash flow/run.sh`) runs the flow as above, then times `6_final.odb` in OpenROAD at each corner alone. Each session extracts the routed wires with OpenRCX from the kit's max (slow) or min (fast) calibre rules, reads the SDC, and has recovery and removal checks switched on (`sta_recovery_removal_checks_enabled`). The bench prints each check of the reset pins and the outputs, then setup_slack_ns and hold_slack_ns, each the worse corner with recovery and removal included, and route_violations, the markers in the detailed router's report `5_route_drc.rpt`. An output whose only driver is the HI or LO pin of the platform's tie cell (conb_1) is printed as constant, with its value and tie cell, and is not timed. Reports and logs are in `build/flow/timing/`. The bench exits with an error when the flow stops, a report is missing, or a reset pin or any other output is not timed both ways at a corner, so an infinite slack never passes.
 
-Slacks in ns from `signoff sim signoff/ragsensewake.toml logic_flow` on 2026-12-25, on the routed netlist above:
+Slacks in ns from the logic_flow run of the CI run named under Results, on the routed netlist above:
 
 | Check | slow | fast |
 |---|---|---|
-| rst_n recovery | 3.630 | 3.432 |
-| rst_n removal | 4.818 | 5.290 |
+| rst_n recovery | 3.337 | 3.172 |
+| rst_n removal | 4.918 | 5.372 |
 | ready setup | 2.999 | 3.658 |
 | ready hold | 5.811 | 5.270 |
 | pch_hold | constant 0, tie cell `_4__1` | constant 0, tie cell `_4__1` |
 
-It printed setup_slack_ns = 2.9992, hold_slack_ns = 4.818 and route_violations = 0. Run by hand with `bash flow/run.sh` on a copy of an earlier tree (release figures 1.284 and 0.755 ns), the flow at WAKE_CYCLES of 1 meets every check (setup 0.4376 ns, hold 0.1560 ns, 0 violations), and at WAKE_CYCLES of 3 pch_hold misses its 1.5 ns by 0.028 ns at the slow corner.
+It printed setup_slack_ns = 2.9992, hold_slack_ns = 4.9178 and route_violations = 0. In that run, with the netlist that this SDC gave, the standby bench reads a release of 1.069 ns at ss_cold and 0.598 ns at ff_hot, 2 ps under the SDC's 0.600 ns minimum, which the removal slack of 4.9 ns covers. Run by hand with `bash flow/run.sh` on a copy of an earlier tree (release figures 1.284 and 0.755 ns), the flow at WAKE_CYCLES of 1 meets every check (setup 0.4376 ns, hold 0.1560 ns, 0 violations), and at WAKE_CYCLES of 3 pch_hold misses its 1.5 ns by 0.028 ns at the slow corner.
 
 The final GDS was checked by hand on 2026-12-25 with Magic's full rules (the kit's magicrc, `drc style drc(full)`, `drc check` over the whole block, then `drc count` and `drc listall why`). Magic finds no error, in the block's own routing or inside any cell it places:
 
@@ -266,7 +271,7 @@ where the preamplifier's output follows the split with the pole tau_pre, and its
 
 The decision time is taken as the output latch sees it: clock to DOUT, less the output latch's own delay, because at small splits both StrongARM outputs fall together before they part (`doc/notes/model-latch-steering.md`).
 
-The tail current is taken at the preamplifier's loads as 2 VDD - pre_p - pre_n, over its mean in the 0.9 ns before the deck's last SAE. The four bias parameters are fitted to it by least squares over the 15 ns after PD's fall, with the start searched over the first 7.5 ns, the two time constants on grids and the excess solved for each. On transistors the tail current stays near zero for the first 1.4 to 2.3 ns, ramps, overshoots its settled value and settles over some 10 ns (the bias start, above). The rise and the excess are fitted together, so a slow rise comes with a large excess, and only their product is meant to follow the transistors. The fit stops with an error when the current never reaches half its settled value within the 15 ns, when the search ends on its edge, or when the rms residual exceeds 25% of the settled value. In the runs below the residual was 0.6 to 1.3%.
+The tail current is taken at the preamplifier's loads as 2 VDD - pre_p - pre_n, over its mean in the 0.9 ns before the deck's last SAE. The four bias parameters are fitted to it by least squares over the 15 ns after PD's fall, with the start searched over the first 7.5 ns, the two time constants on grids and the excess solved for each. On transistors the tail current stays near zero for the first 1.4 to 2.3 ns, ramps, overshoots its settled value and settles over some 10 ns (the bias start, above). The rise and the excess are fitted together, so a slow rise comes with a large excess, and only their product is meant to follow the transistors. The fit stops with an error when the current never reaches half its settled value within the 15 ns, when the search ends on its edge, or when the rms residual exceeds 25% of the settled value. In the runs below the residual was 0.8 to 2.2%.
 
 The bench model_check (`python3 -m ragsensewake.model_check`) runs those decks through signoff's header and netlist at the corner in hand, with sa_core from its layout, and fits the parameters away from 60 mV. It then runs `rtl/model_check_tb.sv` in Icarus with them and runs the delay bench itself, both on the delay bench's protocol. PD falls 1.0 ns after rising edge E0, a read of 1 at a 60 mV split has its SAE at 6.0 ns of that release cycle and flips DOUT up from its power-down level, and a read of 0 follows in the next cycle. model_check prints:
 
@@ -289,22 +294,22 @@ A fit that fails, a decision missing from a deck, a model run that prints no del
 
 Both wake-ups contain the same 5.0 ns from PD's fall to SAE, so wake_error_pct is only a sixth to a twelfth of the release-cycle read's own delay error, which model_delay judges on its own.
 
-These figures come from `signoff sim signoff/ragsensewake.toml model_check --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,ff_hot_high_rc --at temp=-40,85` on 2026-12-26. The model columns come from the model, and the transistor columns from the extracted core with the blocks around it from their schematics.
+These figures come from the model_check runs of the CI run named under Results (commit de92b1a), at every corner and at -40 C and 85 C. The model columns come from the model, and the transistor columns from the extracted analog top.
 
 | Corner | Temp | model_delay_ns | transistor_delay_ns | delay_error_pct | model_wake_ns | transistor_wake_ns | wake_error_pct |
 |---|---|---|---|---|---|---|---|
-| tt | -40 C | 0.674 | 0.6556 | 2.802 | 5.593 | 5.5811 | 0.213 |
-| tt | 85 C | 0.752 | 0.7297 | 3.057 | 5.668 | 5.6662 | 0.032 |
-| ss_cold | -40 C | 1.077 | 1.0563 | 1.959 | 5.942 | 5.9427 | 0.012 |
-| ss_cold | 85 C | 1.100 | 1.0782 | 2.023 | 5.974 | 5.9922 | 0.304 |
-| ff_hot | -40 C | 0.517 | 0.5034 | 3.625 | 5.462 | 5.4457 | 0.300 |
-| ff_hot | 85 C | 0.594 | 0.5777 | 2.829 | 5.535 | 5.5240 | 0.200 |
-| sf_cold | -40 C | 0.946 | 0.9112 | 3.815 | 5.832 | 5.8053 | 0.460 |
-| sf_cold | 85 C | 0.932 | 0.9062 | 2.850 | 5.829 | 5.8299 | 0.016 |
-| fs_hot | -40 C | 0.854 | 0.8385 | 1.851 | 5.750 | 5.7555 | 0.095 |
-| fs_hot | 85 C | 0.931 | 0.9092 | 2.400 | 5.823 | 5.8376 | 0.250 |
-| ff_hot_high_rc | -40 C | 0.500 | 0.4902 | 2.002 | 5.445 | 5.4436 | 0.025 |
-| ff_hot_high_rc | 85 C | 0.579 | 0.5618 | 3.066 | 5.522 | 5.5268 | 0.087 |
+| tt | -40 C | 0.922 | 0.9285 | 1.975 | 5.776 | 5.7905 | 0.251 |
+| tt | 85 C | 1.019 | 1.0156 | 1.195 | 5.878 | 5.8873 | 0.158 |
+| ss_cold | -40 C | 1.518 | 1.5335 | 2.923 | 6.255 | 6.2918 | 0.585 |
+| ss_cold | 85 C | 1.533 | 1.5345 | 2.455 | 6.311 | 6.3428 | 0.502 |
+| ff_hot | -40 C | 0.660 | 0.6646 | 1.998 | 5.559 | 5.5691 | 0.182 |
+| ff_hot | 85 C | 0.781 | 0.7752 | 0.752 | 5.679 | 5.6793 | 0.006 |
+| sf_cold | -40 C | 1.278 | 1.2809 | 1.946 | 6.049 | 6.0689 | 0.327 |
+| sf_cold | 85 C | 1.245 | 1.2391 | 1.429 | 6.061 | 6.0752 | 0.234 |
+| fs_hot | -40 C | 1.209 | 1.2171 | 2.178 | 6.024 | 6.0457 | 0.358 |
+| fs_hot | 85 C | 1.295 | 1.2923 | 1.787 | 6.120 | 6.1391 | 0.310 |
+| ff_hot_high_rc | -40 C | 0.645 | 0.6522 | 2.389 | 5.547 | 5.5591 | 0.218 |
+| ff_hot_high_rc | 85 C | 0.758 | 0.7559 | 1.339 | 5.657 | 5.6645 | 0.133 |
 
 `make model-check CORNER=ff` runs it at one corner. The logic bench wraps the sequencer in the model (`rtl/sa_model_tb.sv`). It checks that SAE in power-down and SAE before the reset release leave the latch clock low, and that SAE after the release clocks the latch before READY rises. It then releases PD at 1.0 ns and at 0.1 ns after an edge, checks that READY rises at the falling edge of the release cycle, that the read of that cycle settles DOUT before E1, and the reads that follow. Its reset test fails on any unknown output.
 

@@ -112,7 +112,7 @@ With 30 mismatch samples at each crossing's own temperature, no read was wrong i
 
 The first pass of this run, with a 10 fF start-up kick in sa_bias, found 2 of 30 samples at ff_hot_high_rc whose release-cycle split widened to 62.08 and 62.17 mV; the kick is now 6 fF (doc/notes/release-cycle-kickback.md), and the table is the second pass.
 
-Every binding row of the specification that these benches judge is met at every crossing: sense delay at most 1.553 ns against 2.0 ns, kickback at most 3.24 mV against 15 mV, power-down current at most 1.47 nA against 20 nA, wake-up at most 6.41 ns against 20 ns (and within the stretch goal of 10 ns), and the project's offset_systematic within 0.59 mV of zero against 1.5 mV. The 30 offset samples at ss_hot_low_rc have a sigma of 4.45 mV (from -10.51 to 5.35 mV), within the binding 6.0 mV but over the stretch goal of 4.0 mV, which the macro's configuration judges at tt alone (3.50 mV at tt in `signoff sim` of offset on 2026-12-26, 30 samples). That miss is listed in `signoff/pending`. Against run 4 the sigma there grew from 3.97 mV; the preamplifier's loads went from 20 to 18 um long in the mend, which lowers its gain, and the StrongARM's tail was halved, but no run separated the two.
+Every binding row of the specification that these benches judge is met at every crossing: sense delay at most 1.553 ns against 2.0 ns, kickback at most 3.24 mV against 15 mV, power-down current at most 1.47 nA against 20 nA, wake-up at most 6.41 ns against 20 ns (and within the stretch goal of 10 ns), and the project's offset_systematic within 0.59 mV of zero against 1.5 mV. The 30 offset samples at ss_hot_low_rc have a sigma of 4.45 mV (from -10.51 to 5.35 mV), within the binding 6.0 mV but over the stretch goal of 4.0 mV, which the macro's configuration judges at tt alone, where the CI run of de92b1a reads 4.24 mV (30 samples), also over the goal. Both are listed in `signoff/pending`. Against run 4 the sigma there grew from 3.97 mV; the preamplifier's loads went from 20 to 18 um long in the mend, which lowers its gain, and the StrongARM's tail was halved, but no run separated the two.
 
 Against run 4, the analog top is slower (1.55 against 1.10 ns of sense delay, 0.61 against 0.41 ns of core decision); the StrongARM's tail was halved and the whole analog top's wiring is now extracted, and no run separated the two. Its kickback is at most 3.24 mV against run 4's 2.60 mV. The wake-up figures are not comparable, because run 4 predates the read in the release cycle.
 

@@ -12,4 +12,4 @@ The attempts, each simulated at every corner with signoff sim on 2026-12-25:
 
 The floor is set by the reference. Into a stiff node at its operating voltage, the bench reference alone still delivers about 11% more than 10 uA 4.5 ns after the release at tt, because its output mirror leaves triode and its gate node recovers over some 3 ns (scratch ngspice decks of the reference alone, outside signoff). In scratch decks of sa_bias and the schematic preamplifier, an ideal source that held the pin at its settled voltage for 1 to 3 ns after the release still left the tail 2 to 12% high at 4.5 ns once the reference took over. An aid inside the macro can remove the pin's own charge, but not the reference's.
 
-The mend of the release-cycle read (doc/notes/release-cycle-kickback.md) moved this figure. With the 100 fF capacitor and the diode across a 40 kOhm level shift, the 10 fF kick from PD_B and the 6 um switch on the PD pin, the tail is 6.6 to 41.6% from its settled value 4.5 ns after PD's fall, and the current entering IREF 7 to 19% (signoff sim of bias_start on 2026-12-26, every corner at 1.62 and 1.98 V, analog top extracted). The worst is at 1.98 V, where the pin brings the most charge.
+The mend of the release-cycle read (doc/notes/release-cycle-kickback.md) moved this figure. With the 100 fF capacitor and the diode across a 40 kOhm level shift, the 10 fF kick from PD_B and the 6 um switch on the PD pin, the tail is 6.6 to 41.6% from its settled value 4.5 ns after PD's fall, and the current entering IREF 7 to 19% (signoff sim of bias_start on 2026-12-26, every corner at 1.62 and 1.98 V, analog top extracted). With the kick cut to 6 fF the tail is 2.1 to 37.7% off (the CI run of de92b1a). The worst is at 1.98 V, where the pin brings the most charge.
