@@ -11,4 +11,4 @@ The specification's stretch goal holds the input-referred offset sigma to 4.0 mV
 
 ## Cause and what would fix it
 
-The sigma sits at the goal with no margin. The pair (8/0.75 a side) and the StrongARM's own offset, divided by a preamplifier gain of about 3.0 at tt (noise estimate of the datasheet), share it; the 18 um loads of the release-cycle mend took about a tenth off the gain. A larger pair or a higher gain would give the margin, at the cost of input capacitance or of the saturation margin that the mend needs. No such attempt has been made yet.
+The sigma sits at the goal with no margin. The input pair's own mismatch (8/0.75 a side) and the StrongARM's offset, divided by the preamplifier's gain of about 3.0 at tt (noise estimate of the datasheet), share it; the 18 um loads of the release-cycle mend took about a tenth off the gain. A larger pair or a higher gain would give the margin, at the cost of input capacitance or of the saturation margin that the mend needs. No such attempt has been made yet.
