@@ -673,7 +673,7 @@ def bias_start(run, config):
     # Read the reference errors from each point's log
     figures = {}
     for (corner, vdd), tail in tails.items():
-        log = run.folder / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+        log = bias_log(run, corner, vdd)
         logged = printed(log)
         if not math.isclose(one(logged, "tail_error_pct", log), tail, rel_tol=1e-6):
             raise DatasheetError(f"{log}: tail_error_pct differs from the run's value of {tail:g}")
@@ -681,11 +681,17 @@ def bias_start(run, config):
     return figures
 
 
-def reference_currents(run, config):
-    """{(corner, vdd): [uA entering IREF 1 to 5 ns after PD's fall, then settled]} from each bias_start log."""
+def bias_log(run, corner, vdd):
+    """The log of one bias_start point of a run."""
+    return run.folder / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+
+
+def reference_currents(run, points):
+    """{(corner, vdd): [uA entering IREF 1 to 5 ns after PD's fall, then settled]} from the bias_start log of
+    each point, the points being those that bias_start() found."""
     figures = {}
-    for (corner, vdd) in bias_start(run, config):
-        log = run.folder / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
+    for (corner, vdd) in points:
+        log = bias_log(run, corner, vdd)
         logged = printed(log)
         figures[(corner, vdd)] = [one(logged, name, log) for name in REFERENCE_FIGURES]
     return figures
@@ -1084,7 +1090,7 @@ def write(run, sweeps, doc, readme=None):
         raise DatasheetError(f"{error}; `{REMEDY}` makes the run") from None
     mean, sigma = statistics(list(offsets.values()))
     starts = bias_start(run, macro)
-    references = reference_currents(run, macro)
+    references = reference_currents(run, starts)
 
     # Draw the plots
     plot_split(sweeps, doc / "datasheet_delay_split.png", delay_row.high)

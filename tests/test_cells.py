@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from ragsensewake import model_check
+from ragsensewake.datasheet import DatasheetError, instantiates
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -22,29 +23,6 @@ def command_decks(bench):
     return []
 
 
-def placed(deck, seen=None):
-    """Names of the subcircuits placed in a deck and in every file it includes, followed down."""
-    seen = set() if seen is None else seen
-    path = Path(deck).resolve()
-    if path in seen:
-        return set()
-    seen.add(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such deck or include")
-    names = set()
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".include":
-            target = words[1].strip('"').replace("$ROOT", str(ROOT))
-            target = Path(target) if Path(target).is_absolute() else path.parent / target
-            names |= placed(target, seen)
-        elif words[0][0].lower() == "x":
-            names.add([word for word in words[1:] if "=" not in word][-1])
-    return names
-
-
 def missing_cells(config):
     """For each command bench, the drawn cells that its decks place but its cell list leaves out."""
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
@@ -55,8 +33,8 @@ def missing_cells(config):
         decks = command_decks(bench)
         if not decks:
             raise ValueError(f"bench {bench['name']}: no known decks for its command {bench['command']!r}")
-        names = set().union(*(placed(ROOT / deck) for deck in decks))
-        found[bench["name"]] = sorted((names & drawn) - set(bench["cell"]))
+        found[bench["name"]] = sorted(cell for cell in drawn - set(bench["cell"])
+                                      if any(instantiates(ROOT / deck, cell) for deck in decks))
     return found
 
 
@@ -75,8 +53,8 @@ def test_case_unknown_command_fails():
 def test_case_missing_include_fails(tmp_path):
     deck = tmp_path / "deck.cir"
     deck.write_text("* case\n.include nothere.spice\n")
-    with pytest.raises(FileNotFoundError):
-        placed(deck)
+    with pytest.raises(DatasheetError, match="missing"):
+        instantiates(deck, "case_drawn")
 
 
 def test_macro_command_benches_list_their_drawn_cells():

@@ -354,7 +354,7 @@ def test_reference_currents_from_each_log(tmp_path):
         log = tmp_path / "ragsensewake" / "spec" / "bias_start" / f"{corner}_vdd_{vdd:g}" / "run.log"
         log.write_text(log.read_text() + "".join(f"iref_{k}ns_ua = {10 + k / 10 + vdd}\n" for k in range(1, 6))
                        + "iref_settled_ua = 9.9\n")
-    currents = datasheet.reference_currents(run, BIAS_CONFIG)
+    currents = datasheet.reference_currents(run, datasheet.bias_start(run, BIAS_CONFIG))
     assert sorted(currents) == sorted(BIAS_POINTS)
     assert currents[("tt", 1.98)] == pytest.approx([12.08, 12.18, 12.28, 12.38, 12.48, 9.9])
 
@@ -362,7 +362,7 @@ def test_reference_currents_from_each_log(tmp_path):
 def test_reference_currents_missing_figure_fails(tmp_path):
     print("a bias_start log printed before the bench gave the first 5 ns")
     with pytest.raises(DatasheetError, match="iref_1ns_ua"):
-        datasheet.reference_currents(bias_run(tmp_path), BIAS_CONFIG)
+        datasheet.reference_currents(bias_run(tmp_path), BIAS_POINTS)
 
 
 def test_gds_outline(tmp_path):
