@@ -13,7 +13,7 @@ import numpy as np
 from . import SPICEINIT, Error, command, raw
 from .measure import MeasureError, MissingEdge, crossing, value_at, window
 from .offset import ERROR_LINE, NUMBER, header_vdd
-from .reads import FAILING_NS, SETTLE, Bench, read_schedule
+from .reads import FAILING_NS, MEASURED, SETTLE, Bench, read_schedule
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = ("rtl/wake_seq.sv", "rtl/sa_model.sv", "rtl/model_check_tb.sv")
@@ -318,7 +318,7 @@ def transistor_path(header, netlist, directory, vdd):
     delays = {}
     wake_ns = None
     for row in read_schedule(ROOT / "benches/delay.schedule.csv"):
-        if row.kind not in ("read", "first"):
+        if row.kind not in MEASURED:
             continue
         read = bench.judge(row)
         if wake_ns is None:

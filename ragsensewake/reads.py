@@ -17,6 +17,7 @@ KICK_LEAD = 20e-12
 SPLIT_MV = (58.0, 62.0)
 FAILING_NS = 1000.0
 KINDS = ("read", "prime", "first")
+MEASURED = ("read", "first")  # kinds whose delay the delay mode and model_check measure; a prime read is judged only
 VECTORS = {
     "sae": "v(sae)",
     "pd": "v(pd)",
@@ -255,7 +256,7 @@ def delay(bench, rows):
     A read of kind first is the release-cycle read: it is measured like the others, and its
     kickback is printed again as release_kickback_mv.
     """
-    measured = [row for row in rows if row.kind in ("read", "first")]
+    measured = [row for row in rows if row.kind in MEASURED]
     if sum(row.kind == "first" for row in rows) > 1:
         raise ScheduleError("delay mode takes at most one read of kind first")
     if sorted(row.expected for row in measured) != [0, 1]:
@@ -269,7 +270,7 @@ def delay(bench, rows):
     notes = []
     release_kick = None
     for index, read in enumerate(reads):
-        if read.row.kind not in ("read", "first"):
+        if read.row.kind not in MEASURED:
             continue
         label = f"read on line {read.row.line}"
         if read.sae is None:
