@@ -21,7 +21,7 @@ The preamplifier and latch form sa_core. Every block is hand-written SPICE in `s
 
 The table below is the datasheet's table of every row (`doc/datasheet.md`), written into this file by `make datasheet` from the same sign-off run. That run is named in the datasheet and in the paragraph below.
 
-The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 24 spec items and its three planted faults passed, `signoff run signoff/sa_analog.toml` ended SIGNOFF PASS (DRC, LVS, extraction and its 4 spec items), and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every bench that places the macro simulates the analog top extracted from its layout; signoff's notes name only the sequencer's kit cells as simulated from their netlists. Every read the benches judge is the read of the release cycle. The stretch row wake_up_stretch is met at every corner (6.29 ns at worst). Three stretch rows are printed as missed and gate nothing: the specification's offset_sigma_stretch (4.24 mV at tt against 4.0 mV) and the project's bias_start and reference_start; `signoff/pending` gives each figure and reason (see Open items). The commits after de92b1a change documents, the datasheet generator and its tests only; `pytest` passes on them, and CI was not run again.
+The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 24 spec items and its three planted faults passed, `signoff run signoff/sa_analog.toml` ended SIGNOFF PASS (DRC, LVS, extraction and its 4 spec items), and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every bench that places the macro simulates the analog top extracted from its layout; signoff's notes name only the sequencer's kit cells as simulated from their netlists. Every read the benches judge is the read of the release cycle. The stretch row wake_up_stretch is met at every corner (6.29 ns at worst). Three stretch rows are printed as missed and gate nothing: the specification's offset_sigma_stretch (4.24 mV at tt against 4.0 mV) and the project's bias_start and reference_start; `signoff/pending` gives each figure and reason (see Open items). The commits after de92b1a change documents, the datasheet generator, tests, and two behaviour-preserving refactors of `ragsensewake/reads.py` and `ragsensewake/model_check.py`; the clean-clone run of those is named below the table.
 
 <!-- results table: written by make datasheet from the same run as doc/datasheet.md -->
 | Row | Of | What it measures | Limit | Figure | Where | Source | Run | Status |
