@@ -4,7 +4,7 @@ The specification's stretch goal holds the input-referred offset sigma to 4.0 mV
 
 ## What was seen
 
-- `signoff sim` of offset at tt with 30 samples on 2026-12-26, before sa_ctrl got its rail pull-down and its 1.26 um fingers, gave 3.50 mV. The same bench after that change gives 4.24 mV, and the 30 offsets of the two runs differ sample by sample by up to 12 mV, not by a common shift: sa_ctrl's new devices change the order in which the extracted netlist draws its mismatch, so each seed lands on other devices. sa_ctrl itself holds none of the devices that set the offset.
+- `signoff sim` of offset at tt with 30 samples on 2026-12-26, before sa_ctrl got its rail pull-down and its 1.26 um fingers, gave 3.50 mV. The same bench after that change gives 4.24 mV, and the 30 offsets of the two runs differ sample by sample by up to 12 mV, not by a common shift. sa_ctrl's new devices change the extracted netlist's device order, and that appears to move each seed's draws onto other devices; this was inferred from the sample-by-sample change, not traced. sa_ctrl itself holds none of the devices that set the offset.
 - With the start-up kick at 10 fF and at 6 fF the figure is 4.2367 and 4.2364 mV on the same draws, so the release-cycle bias does not set it.
 - 30 samples pin a sigma down to about 13% (one standard error), so 3.50 and 4.24 mV are two estimates of one sigma near the goal, not two circuits.
 - At the crossing ss_hot_low_rc the 30 samples of `make crossings` give 4.45 mV (doc/crossings.md, run 5).
