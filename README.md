@@ -61,6 +61,8 @@ The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92
 | core_decision_errors | project | Wrong decisions of sa_core alone at a 60 mV input of each polarity | at most 0 decisions | 0 decisions | tt | extracted | sa_core | met |
 <!-- end of results table -->
 
+A later clean-clone `.ci/run` of eaf4c50 (empty HOME, 791 s on 8 cores), whose changes since de92b1a are documents, tests, the datasheet generator and the two refactors named above, ended SIGNOFF PASS for all three configurations with the same figures at the precision signoff prints (offset sigma 4.2364 mV, reference_start 36.532 ns, bias_start 37.666%).
+
 Every bench that instantiates sa_core (preamplifier and StrongARM) simulates it from its extracted layout (Magic, capacitance only), and the other blocks (bias, precharge, output latch, control) from their schematics with estimated wire loads, since the plan draws only the core. Such a figure is marked extracted. signoff labels these rows "met on the schematic", since the blocks around the core have no layout. The rows model_delay and model_sense_delay are judged on the real-number model (source model), logic_bench on the RTL in Icarus and the logic_flow rows on the routed sequencer (source flow).
 
 The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and one of the project's own, ff_hot_high_rc (ff, 1.98 V, 85 C, high R and C), the crossing where kickback was worst, so that every row runs there too. The other crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md`. Design records made outside CI are in `doc/`: the datasheet, the crossings runs, the StrongARM's own offset at its working common mode (`doc/latch_offset.md`), the power-down current by block (`doc/standby.md`), the design review with the runs that cover each finding (`doc/design_review.rst`) and one note for each design failure met (`doc/notes/`).
