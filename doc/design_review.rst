@@ -352,6 +352,11 @@ the column slice, which comes later.
        delivers under 0.5 uA for some 15 ns at ss_cold; it stays in ``signoff/pending``.
      - reference_start at every corner (the clean-clone CI run of de92b1a: 5.7 to 6.7 ns at tt, ff_hot, fs_hot
        and ff_hot_high_rc).
+   * - L18a
+     - Bare current source on IREF: a release-cycle 0 can read as 1; a 1 comes late.
+     - serious
+     - Documents name the reference it needs; with a bare source, read from E1.
+     - No bench; seen in ngspice runs outside them.
    * - L19
      - The release-cycle bias transient disturbs the floating pair: kickback 8.76 mV against 3.18 mV for the
        settled read at ff_hot_high_rc, 85 C; at the crossing ff, 1.62 V, high R and C, 8 of 60 mismatch

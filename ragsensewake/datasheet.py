@@ -1017,6 +1017,18 @@ def where_text(where):
     return re.sub(r"temp=(-?[\d.]+)", lambda match: f"{float(match.group(1)):g} C", where)
 
 
+# PD's fall in ns after E0 in the bench of each wake-up row (benches/make_decks.py: PD_FALL for wake_read,
+# PD_FALL_EARLY for standby). PD may fall 0.1 to 1.0 ns after E0, and the earlier fall gives the longer wake-up.
+PD_LAUNCH_NS = {"wake_up": 1.0, "wake_up_stretch": 1.0, "wake_up_kit_cells": 0.1}
+
+
+def where_of(row):
+    """Where a row's figure was taken, with PD's launch for the wake-up rows."""
+    where = where_text(row.where)
+    launch = PD_LAUNCH_NS.get(row.name) if row.config == "ragsensewake" else None
+    return where if launch is None else f"{where}, PD {launch:.1f} ns after E0"
+
+
 def table(header, lines):
     text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
@@ -1042,7 +1054,7 @@ def row_lines(found):
             figure, where, status = "none", "", f"{row.status}: {row.reason}"
         else:
             figure = f"{number(row.value)} {row.unit}"
-            where, status = where_text(row.where), row.status
+            where, status = where_of(row), row.status
             if row.reason:
                 status = f"{row.status}, pending: {row.reason}"
         lines.append((name, row.origin, row.about, limit_text(row), figure, where, row.source, row.config, status))
@@ -1135,7 +1147,12 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         row = by_name[name]
         if row.value is None:
             return f"not run ({row.reason})"
-        return f"{number(row.value)} {row.unit} at {where_text(row.where)}"
+        return f"{number(row.value)} {row.unit} at {where_of(row)}"
+
+    def after_e0(name):
+        """A wake-up row's worst DOUT, counted from E0 instead of PD's fall."""
+        row = by_name[name]
+        return f"{row.value + PD_LAUNCH_NS[name]:.2f} ns"
 
     out = []
     add = out.append
@@ -1160,8 +1177,9 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add("In power-down (PD high) the bias gates sit at VSS, IREF is opened, the preamplifier's footer and "
         "the precharge are off, and the wake-up sequencer's rail (VDDS) is switched off. A read cycle runs from "
         "a rising CLK edge with PCH from 0 to 2 ns and SAE from 6.0 to 9.5 ns, and the split must be on the "
-        "bitlines when SAE rises. The cycle in which PD falls can already read, without waiting for READY "
-        "(see Wake-up).")
+        "bitlines when SAE rises. With the bench reference on IREF, or a reference that holds at least as much "
+        "charge on the pin, the cycle in which PD falls can already read, without waiting for READY (see "
+        "Wake-up and Ports).")
     add("")
     add("Every bench that places the macro simulates the analog top extracted flat from its layout (Magic, "
         "capacitance only), with its real wiring, and a deck that holds one block alone simulates that block's "
@@ -1233,19 +1251,29 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         "2.5 ns, and SAE rises at 6.0 ns of that same cycle. The latch clock follows SAE once the sequencer's "
         "reset is released (SEQ_RST_N), never waiting for READY. READY rises at the falling CLK edge of the "
         "release cycle and is budgeted to reach the pin before E1. It only tells your controller that the "
-        "macro is awake, and you can start the first read at E0 or at any later edge.")
+        "macro is awake. With the bench reference on IREF, or a reference that holds at least as much charge "
+        "on the pin, you can start the first read at E0 or at any later edge. With a bare current source and "
+        "little capacitance on IREF, the release-cycle read fails: a 0 can read as a 1, and a 1 comes late "
+        "(seen in ngspice runs outside the benches; every bench feeds IREF from the bench reference). With such "
+        "a source, start the first read at E1; the stretch row wake_up_stretch is then missed.")
     add("")
     add(f"The waveform below starts from the settled power-down state at tt, releases PD 1.0 ns after E0, "
         f"reads a 60 mV split of a 1 in the release cycle and of a 0 in the next cycle, and then only "
         f"precharges, so that the bias settles (the wake_trace bench, sequencer as kit cells on VDDS, "
         f"extracted, {ours}). DOUT of the first read is valid {sweeps['wake_ns']:.2f} ns after the release, and "
         + ("both reads were correct. " if sweeps["wake_errors"] == 0 else f"{sweeps['wake_errors']:.0f} reads were wrong. ")
-        + f"Across the corners the wake-up is {figure_of('wake_up')} at worst ({run.label}).")
+        + f"At worst, the wake_up row gives {figure_of('wake_up')} (wake_read). The release-cycle read's DOUT "
+        f"comes a fixed time after E0 ({after_e0('wake_up')} in wake_read and {after_e0('wake_up_kit_cells')} in "
+        f"the standby bench, each at its worst corner), so an earlier fall of PD lengthens the wake-up: the "
+        f"standby bench, which releases PD at the start of the window, gives {figure_of('wake_up_kit_cells')} "
+        f"(wake_up_kit_cells), the worst wake-up over PD's launch window ({run.label}).")
     add("")
-    add("The release-cycle read assumes a reference that keeps running while the macro sleeps, as the bench "
-        "reference does: its source runs while PD is high, and only the macro's switch opens the pin. "
-        "The table gives the current that then enters IREF in each of the first 5 ns after PD's fall, against "
-        f"its settled value (the bias_start bench, extracted, {run.label}).")
+    add("The release-cycle read needs the bench reference on IREF, or a reference that holds at least as "
+        "much charge on the pin. The bench reference is a pfet_01v8 cascode mirror, 8/1 under 32/0.5 on each "
+        "side, with 50 fF on its output. Its source keeps running while PD is high, so its output rests at VDD "
+        "while only the macro's switch opens the pin, and at the release that charge starts the bias (see Bias "
+        "start-up). The table gives the current that then enters IREF in each of the first 5 ns after PD's "
+        f"fall, against its settled value (the bias_start bench, extracted, {run.label}).")
     add("")
     supplies = sorted({vdd for _, vdd in references})
     add(table(("Corner", "VDD (V)", *(f"{k} ns (uA)" for k in range(1, 6)), "Settled (uA)"),
@@ -1256,9 +1284,10 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add(f"If the reference starts with the macro instead, the reference_start bench steps the bench "
         f"reference's own input current on with PD's fall and reads from the release cycle on, until the "
         f"reads are right. The first correct read after the release takes {figure_of('reference_start')} at "
-        f"worst, against wake_up's {figure_of('wake_up')} and the project's stretch limit of {number(reference.high)} ns "
-        f"({reference.status}; {run.label}). The bench reference alone takes that long to come up from no "
-        f"input at the cold corners, so a reference that sleeps with the macro costs the first reads there.")
+        f"worst, against the project's stretch limit of {number(reference.high)} ns ({reference.status}; "
+        f"{run.label}) and wake_up's {figure_of('wake_up')}, the same release. The bench reference alone "
+        f"takes that long to come up from no input at the cold corners, so a reference that sleeps with the "
+        f"macro costs the first reads there.")
     add("")
     add(f"The lowest panel shows the preamplifier's tail current against its value at the end of the trace, "
         f"seen as the drop across the loads (2 VDD - PRE_P - PRE_N). {TAIL_BUDGET * 1e9:g} ns after PD's fall "
@@ -1274,10 +1303,12 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     row = by_name["bias_start"]
     supplies = sorted({vdd for _, vdd in starts})
     within = sum(tail <= row.high for tail, _ in starts.values())
-    add(f"When PD falls, the IREF pin, which rested at VDD while it was open, empties its charge onto VBC "
-        f"through the 6 um reference switch, whose gate is the PD pin itself, and the bench reference's output "
-        f"mirror, which sat in triode, gives up charge of its own. A 100 fF capacitor across the level shift "
-        f"carries the charge on to VBN, where the diode stack drains it, and a 6 fF capacitor from PD_B puts a "
+    add(f"When PD falls, the IREF pin, which rested at VDD while it was open, empties the reference's charge "
+        f"onto VBC through the 6 um reference switch, whose gate is the PD pin itself: the 50 fF on the bench "
+        f"reference's output, and the charge of its output mirror, which sat in triode. That charge is the "
+        f"reference's, not the macro's; a bare current source with little capacitance on the pin brings "
+        f"neither, and the release-cycle read then fails (see Wake-up). A 100 fF capacitor across the level "
+        f"shift carries the charge on to VBN, where the diode stack drains it, and a 6 fF capacitor from PD_B puts a "
         f"fixed charge on VBN at the release. The tail therefore rises within about 1 ns and then settles from "
         f"above. "
         f"The bias_start bench releases PD 1.0 ns after E0, only precharges "
@@ -1293,8 +1324,8 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
                         *(f"{starts[(corner, vdd)][1]:.1f}" for vdd in supplies)) for corner in corners]))
     add("")
     add("Each figure is the size of the difference, whichever its sign. The reference figure is the current "
-        "that enters IREF from the bench reference, its 50 fF pin included. The tail mirrors that current, so "
-        "where it is off, the tail's difference is not the macro's alone.")
+        "that enters IREF from the bench reference, the 50 fF on its output included. The tail mirrors that "
+        "current, so where it is off, the tail's difference is not the macro's alone.")
     add("")
 
     add("### Power-down current")
@@ -1356,9 +1387,13 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
     add("")
     add(table(("Port", "Direction", "Function"), ports()))
     add("")
-    add("Load DOUT with at most 10 fF and feed IREF from a current source that keeps running while PD is high "
-        "and can sit at VDD while the pin is open (see Wake-up). Every bench drives the inputs through 100 Ohm "
-        "with 80 ps edges.")
+    add("Load DOUT with at most 10 fF. Feed IREF from the bench reference (a pfet_01v8 cascode mirror with "
+        "50 fF on its output, which keeps running while PD is high and rests at VDD while the pin is open), or "
+        "from a reference that holds at least as much charge on the pin; then the first read after a "
+        "power-down can be the release cycle's. With a bare current source and little capacitance on the pin, "
+        "the release-cycle read fails (a 0 can read as a 1, and a 1 comes late): start the first read at E1, "
+        "and wake_up_stretch is missed (see Wake-up). Every bench drives the inputs through 100 Ohm with 80 ps "
+        "edges.")
     add("")
 
     # Input capacitance

@@ -513,3 +513,19 @@ def test_judged_reads_take_the_release_read(tmp_path):
     log.write_text("judging 2 reads\nline 2 (first at 16 ns, expecting 1): correct\n"
                    "line 3 (read at 26 ns, expecting 0): wrong, DOUT is 1.8 V\nline 4 (prime at 6 ns, expecting 0): correct\n")
     assert datasheet.judged_reads(log) == [(1, True), (0, False)]
+
+
+def test_wake_rows_name_the_bench_release():
+    print("the wake-up rows' PD launch is the bench plan's, and other rows and configurations get none")
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_decks", datasheet.ROOT / "benches" / "make_decks.py")
+    plan = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plan)
+    assert datasheet.PD_LAUNCH_NS == {"wake_up": plan.PD_FALL, "wake_up_stretch": plan.PD_FALL,
+                                      "wake_up_kit_cells": plan.PD_FALL_EARLY}
+    row = datasheet.Row("wake_up_kit_cells", "ragsensewake", "project", "standby.wake_ns", "Wake-up", "ns",
+                        None, 20.0, False, None, value=7.189, where="ss_cold", status="met", source="extracted")
+    assert datasheet.where_of(row) == "ss_cold, PD 0.1 ns after E0"
+    row.config = "sa_analog"
+    assert datasheet.where_of(row) == "ss_cold"
+    assert datasheet.where_of(readme_rows()[0]) == "ss_cold 85 C"

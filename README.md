@@ -1,6 +1,6 @@
 # ragsensewake
 
-ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. The macro reads in the cycle in which PD falls: a read started on the same clock edge that launched PD's fall gives valid data 6.29 ns after the release at the slowest corner (analog top extracted, in the CI run named under Results). A small SystemVerilog sequencer resets itself from the switched rail and raises READY before the next edge.
+ragsensewake is the sense amplifier of one SRAM column on SKY130, for the on-chip memory of a low-power microcontroller that sleeps between bursts of work. A static preamplifier with nfet_01v8_lvt inputs and res_high_po loads watches the bitline pair, a StrongARM latch decides when sense-enable rises, and an output latch holds the data for the rest of the cycle. In power-down the macro keeps nothing but leakage: the bias gates sit at VSS, the reference input is opened, the preamplifier's footer and the precharge are off, and the wake-up sequencer's rail is switched off. With the bench reference on IREF, or a reference that holds at least as much charge on the pin (see Ports), the macro reads in the cycle in which PD falls: a read started on the same clock edge that launched PD's fall gives valid data at most 7.19 ns after the release, at the slowest corner with PD falling 0.1 ns after that edge, and at most 6.29 ns after it with PD falling 1.0 ns after the edge (analog top extracted, in the CI run named under Results). With a bare current source and little capacitance on IREF, the read of that cycle fails, and the first read starts at the next edge. A small SystemVerilog sequencer resets itself from the switched rail and raises READY before the next edge.
 
 ```
  IREF 10 uA ──> sa_bias ──VBN,VBC──┐
@@ -21,7 +21,7 @@ The preamplifier and latch form sa_core. Every block is hand-written SPICE in `s
 
 The table below is the datasheet's table of every row (`doc/datasheet.md`), written into this file by `make datasheet` from the same sign-off run. That run is named in the datasheet and in the paragraph below.
 
-The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 24 spec items and its three planted faults passed, `signoff run signoff/sa_analog.toml` ended SIGNOFF PASS (DRC, LVS, extraction and its 4 spec items), and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every bench that places the macro simulates the analog top extracted from its layout; signoff's notes name only the sequencer's kit cells as simulated from their netlists. Every read the benches judge is the read of the release cycle. The stretch row wake_up_stretch is met at every corner (6.29 ns at worst). Three stretch rows are printed as missed and gate nothing: the specification's offset_sigma_stretch (4.24 mV at tt against 4.0 mV) and the project's bias_start and reference_start; `signoff/pending` gives each figure and reason (see Open items). The commits after de92b1a change documents, the datasheet generator, tests, and two behaviour-preserving refactors of `ragsensewake/reads.py` and `ragsensewake/model_check.py`; the clean-clone run of those is named below the table.
+The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 24 spec items and its three planted faults passed, `signoff run signoff/sa_analog.toml` ended SIGNOFF PASS (DRC, LVS, extraction and its 4 spec items), and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every bench that places the macro simulates the analog top extracted from its layout; signoff's notes name only the sequencer's kit cells as simulated from their netlists. Every read the benches judge is the read of the release cycle. With the bench reference on IREF, the stretch row wake_up_stretch is met at every corner: 6.29 ns at worst with PD falling 1.0 ns after E0, as its bench releases it, and 7.19 ns at ss_cold with PD falling 0.1 ns after E0, the worst over PD's launch window (wake_up_kit_cells, from the standby bench). With a bare current source on IREF the first read starts at E1, and wake_up_stretch is missed (see Ports). Three stretch rows are printed as missed and gate nothing: the specification's offset_sigma_stretch (4.24 mV at tt against 4.0 mV) and the project's bias_start and reference_start; `signoff/pending` gives each figure and reason (see Open items). The commits after de92b1a change documents, the datasheet generator, tests, and two behaviour-preserving refactors of `ragsensewake/reads.py` and `ragsensewake/model_check.py`; the clean-clone run of those is named below the table.
 
 <!-- results table: written by make datasheet from the same run as doc/datasheet.md -->
 | Row | Of | What it measures | Limit | Figure | Where | Source | Run | Status |
@@ -32,8 +32,8 @@ The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92
 | offset_sigma | specification | Input-referred offset sigma, no trim | at most 6 mV | 4.236 mV | tt, sigma of 30 samples | extracted | ragsensewake | met |
 | offset_sigma_stretch (stretch) | specification | Input-referred offset sigma, no trim (stretch) | at most 4 mV | 4.236 mV | tt, sigma of 30 samples | extracted | ragsensewake | missed |
 | mismatch_read | specification | Wrong decisions on a 60 mV split, every mismatch sample | at most 0 bits | 0 bits | tt sample 1 | extracted | ragsensewake | met |
-| wake_up | specification | Power-down release to the first correct read | at most 20 ns | 6.288 ns | ss_cold | extracted | ragsensewake | met |
-| wake_up_stretch (stretch) | specification | Power-down release to the first correct read (stretch) | at most 10 ns | 6.288 ns | ss_cold | extracted | ragsensewake | met |
+| wake_up | specification | Power-down release to the first correct read | at most 20 ns | 6.288 ns | ss_cold, PD 1.0 ns after E0 | extracted | ragsensewake | met |
+| wake_up_stretch (stretch) | specification | Power-down release to the first correct read (stretch) | at most 10 ns | 6.288 ns | ss_cold, PD 1.0 ns after E0 | extracted | ragsensewake | met |
 | power_down_current | specification | Power-down supply current of the macro, array cells excluded | at most 20 nA | 1.468 nA | ff_hot | extracted | ragsensewake | met |
 | energy_per_read | specification | Energy per read at 100 MHz, all bias current counted | at most 2.8 pJ | 1.781 pJ | tt | extracted | ragsensewake | met |
 | kickback | specification | Differential kickback on the bitline pair while the latch fires | at most 15 mV | 3.242 mV | ff_hot_high_rc | extracted | ragsensewake | met |
@@ -42,7 +42,7 @@ The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92
 | logic_setup_slack | specification | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 ns | 2.999 ns | tt | flow | ragsensewake | met |
 | logic_hold_slack | specification | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.918 ns | tt | flow | ragsensewake | met |
 | logic_route | specification | Sequencer routed with no violation | at most 0 markers | 0 markers | tt | flow | ragsensewake | met |
-| wake_up_kit_cells | project | Power-down release to the first correct read, sequencer as kit cells on its switched rail, from the settled power-down state | at most 20 ns | 7.189 ns | ss_cold | extracted | ragsensewake | met |
+| wake_up_kit_cells | project | Power-down release to the first correct read, sequencer as kit cells on its switched rail, from the settled power-down state | at most 20 ns | 7.189 ns | ss_cold, PD 0.1 ns after E0 | extracted | ragsensewake | met |
 | release_kickback | project | Differential kickback on the bitline pair while the latch fires in the release-cycle read | at most 5 mV | 3.242 mV | ff_hot_high_rc | extracted | ragsensewake | met |
 | reference_start (stretch) | project | Power-down release to the first correct read when the reference's own input current starts with PD's fall | at most 20 ns | 36.53 ns | ss_cold | extracted | ragsensewake | missed |
 | offset_systematic | project | Input-referred offset with no mismatch sample, which the sigma of offset_sigma does not judge | -1.5 to 1.5 mV | -0.8203 mV | ff_hot | extracted | ragsensewake | met |
@@ -108,7 +108,9 @@ The project needs `signoff`, the sign-off command of this workplace, which is no
 
 A read cycle runs from a rising CLK edge: PCH from 0 to 2 ns, the word line (or the bench's split drivers) up to 5 ns, SAE from 6.0 to 9.5 ns.
 
-The first read after a power-down can be the read of the release cycle, the cycle whose rising edge (E0) launched PD's fall. PD may fall 0.1 to 1.0 ns after E0. PCH then precharges the pair from PD's fall until 2 ns, and the latch fires at SAE without waiting for READY, because sa_ctrl gates the latch clock with the macro's own wake state (PD and the sequencer's reset release). READY rises at the falling CLK edge of the release cycle and is at the pin before the next rising edge (E1). It only informs a controller that waits for it, which may read at E1 or later. The read of the release cycle is the worst read the macro does, so every bench judges that read.
+IREF wants the bench reference (`benches/bench_reference.spice`: a pfet_01v8 cascode mirror, 8/1 under 32/0.5 on each side, with 50 fF on its output), or a reference that holds at least as much charge on the pin. It keeps running while PD is high and rests at VDD while the macro opens the pin, and its charge starts the bias at the release (see Bias start). With a bare current source and little capacitance on the pin, the read of the release cycle fails: a 0 can read as a 1, and a 1 comes late (seen in ngspice runs outside the benches; every bench of the project feeds IREF from the bench reference). With such a source, start the first read at E1; wake_up_stretch is then missed.
+
+With the bench reference on IREF, the first read after a power-down can be the read of the release cycle, the cycle whose rising edge (E0) launched PD's fall. PD may fall 0.1 to 1.0 ns after E0. PCH then precharges the pair from PD's fall until 2 ns, and the latch fires at SAE without waiting for READY, because sa_ctrl gates the latch clock with the macro's own wake state (PD and the sequencer's reset release). READY rises at the falling CLK edge of the release cycle and is at the pin before the next rising edge (E1). It only informs a controller that waits for it, which may read at E1 or later. The read of the release cycle is the worst read the macro does, so every bench judges that read.
 
 | Event, from E0 | Time |
 |---|---|
@@ -116,12 +118,12 @@ The first read after a power-down can be the read of the release cycle, the cycl
 | PCH, pair restored and equalized | from PD's fall to 2.0 ns |
 | Split from the word line or the split drivers | up to 5.0 ns |
 | SAE rises, latch clock follows | 6.0 ns |
-| DOUT valid | 7.2 ns at the latest |
+| DOUT valid | 7.6 ns at the latest (SAE plus sense_delay's 1.534 ns) |
 | READY at the pin | before E1 |
 
 ## Bias start
 
-When PD falls, the IREF pin, which rests at VDD while the reference is opened, empties its 50 fF onto VBC through a 6 um pfet_01v8_hvt switch whose gate is the PD pin itself. A 100 fF MIM capacitor across the 40 kOhm level shift carries that charge on to VBN at once, where the diode stack drains it, and an LVT diode across the shift caps its overshoot; a 6 fF MIM capacitor from PD_B puts a fixed charge on VBN at the release, so the tail is up early at 1.62 V and cold. This is the mend of the release-cycle read's kickback (`doc/notes/release-cycle-kickback.md`): the tail is near its settled value at the release cycle's SAE instead of 30 to 90% high. The bench bias_start prints the tail current's error 4.5 ns after PD's fall (seen at the preamplifier's loads), the error of the current entering IREF at the same time, and that current in each of the first 5 ns. The plan's budget of 2% is a stretch row of the project and is still not met; the current entering IREF from the bench reference is itself 7 to 19% off at 4.5 ns (`doc/notes/bias-start-reference.md`).
+When PD falls, the IREF pin, which rests at VDD while the reference is opened, empties the charge held on the pin onto VBC through a 6 um pfet_01v8_hvt switch whose gate is the PD pin itself. That charge is the reference's, not the macro's: the 50 fF on the bench reference's output and the charge of its output mirror, which sat in triode. A bare current source with little capacitance on the pin brings neither, and the read of the release cycle then fails (see Ports). A 100 fF MIM capacitor across the 40 kOhm level shift carries that charge on to VBN at once, where the diode stack drains it, and an LVT diode across the shift caps its overshoot; a 6 fF MIM capacitor from PD_B puts a fixed charge on VBN at the release, so the tail is up early at 1.62 V and cold. This is the mend of the release-cycle read's kickback (`doc/notes/release-cycle-kickback.md`): the tail is near its settled value at the release cycle's SAE instead of 30 to 90% high. The bench bias_start prints the tail current's error 4.5 ns after PD's fall (seen at the preamplifier's loads), the error of the current entering IREF at the same time, and that current in each of the first 5 ns. The plan's budget of 2% is a stretch row of the project and is still not met; the current entering IREF from the bench reference is itself 7 to 19% off at 4.5 ns (`doc/notes/bias-start-reference.md`).
 
 ## Benches
 
