@@ -21,7 +21,7 @@ The preamplifier and latch form sa_core. Every block is hand-written SPICE in `s
 
 The table below is the datasheet's table of every row (`doc/datasheet.md`), written into this file by `make datasheet` from the same sign-off run. That run is named in the datasheet and in the paragraph below.
 
-The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 24 spec items and its three planted faults passed, `signoff run signoff/sa_analog.toml` ended SIGNOFF PASS (DRC, LVS, extraction and its 4 spec items), and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every bench that places the macro simulates the analog top extracted from its layout; signoff's notes name only the sequencer's kit cells as simulated from their netlists. Every read the benches judge is the read of the release cycle. With the bench reference on IREF, the stretch row wake_up_stretch is met at every corner: 6.29 ns at worst with PD falling 1.0 ns after E0, as its bench releases it, and 7.19 ns at ss_cold with PD falling 0.1 ns after E0, the worst over PD's launch window (wake_up_kit_cells, from the standby bench). With a bare current source on IREF the first read starts at E1, and wake_up_stretch is missed (see Ports). Three stretch rows are printed as missed and gate nothing: the specification's offset_sigma_stretch (4.24 mV at tt against 4.0 mV) and the project's bias_start and reference_start; `signoff/pending` gives each figure and reason (see Open items). The commits after de92b1a change documents, the datasheet generator, tests, and two behaviour-preserving refactors of `ragsensewake/reads.py` and `ragsensewake/model_check.py`; the clean-clone run of those is named below the table.
+The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores. `signoff run signoff/ragsensewake.toml` ended SIGNOFF PASS, with its 24 spec items and its three planted faults passed, `signoff run signoff/sa_analog.toml` ended SIGNOFF PASS (DRC, LVS, extraction and its 4 spec items), and `signoff run signoff/sa_core.toml` ended SIGNOFF PASS. Every bench that places the macro simulates the analog top extracted from its layout; signoff's notes name only the sequencer's kit cells as simulated from their netlists. Every read the benches judge is the read of the release cycle. With the bench reference on IREF, the stretch row wake_up_stretch is met at every corner: 6.29 ns at worst with PD falling 1.0 ns after E0, as its bench releases it, and 7.19 ns at ss_cold with PD falling 0.1 ns after E0, the worst over PD's launch window (wake_up_kit_cells, from the standby bench). With a bare current source on IREF the first read starts at E1, and wake_up_stretch is missed (see Ports). Three stretch rows are printed as missed and gate nothing: the specification's offset_sigma_stretch (4.24 mV at tt against 4.0 mV) and the project's bias_start and reference_start; `signoff/pending` gives each figure and reason (see Open items). The commits after de92b1a change documents, the datasheet generator, tests, and two behaviour-preserving refactors of `ragsensewake/reads.py` and `ragsensewake/model_check.py`; the clean-clone runs of those are named below the table.
 
 <!-- results table: written by make datasheet from the same run as doc/datasheet.md -->
 | Row | Of | What it measures | Limit | Figure | Where | Source | Run | Status |
@@ -61,7 +61,7 @@ The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92
 | core_decision_errors | project | Wrong decisions of sa_core alone at a 60 mV input of each polarity | at most 0 decisions | 0 decisions | tt | extracted | sa_core | met |
 <!-- end of results table -->
 
-A later clean-clone `.ci/run` of eaf4c50 (empty HOME, 791 s on 8 cores), whose changes since de92b1a are documents, tests, the datasheet generator and the two refactors named above, ended SIGNOFF PASS for all three configurations with the same figures at the precision signoff prints (offset sigma 4.2364 mV, reference_start 36.532 ns, bias_start 37.666%).
+Later clean-clone `.ci/run`s of eaf4c50 (empty HOME, 791 s on 8 cores) and of 45f67a5 (empty HOME, 1174 s on 8 cores), whose changes since de92b1a are documents, tests, the datasheet generator and the two refactors named above, each ended SIGNOFF PASS for all three configurations with the same figures at the precision signoff prints (offset sigma 4.2364 mV, reference_start 36.532 ns, bias_start 37.666%).
 
 Every bench that instantiates sa_core (preamplifier and StrongARM) simulates it from its extracted layout (Magic, capacitance only), and the other blocks (bias, precharge, output latch, control) from their schematics with estimated wire loads, since the plan draws only the core. Such a figure is marked extracted. signoff labels these rows "met on the schematic", since the blocks around the core have no layout. The rows model_delay and model_sense_delay are judged on the real-number model (source model), logic_bench on the RTL in Icarus and the logic_flow rows on the routed sequencer (source flow).
 
