@@ -1266,7 +1266,7 @@ def markdown(run, sweeps, found, pending, delays, corners, offsets, mean, sigma,
         f"comes a fixed time after E0 ({after_e0('wake_up')} in wake_read and {after_e0('wake_up_kit_cells')} in "
         f"the standby bench, each at its worst corner), so an earlier fall of PD lengthens the wake-up: the "
         f"standby bench, which releases PD at the start of the window, gives {figure_of('wake_up_kit_cells')} "
-        f"(wake_up_kit_cells), the worst wake-up over PD's launch window ({run.label}).")
+        f"(wake_up_kit_cells), the worst wake-up over PD's launch window (extracted, {run.label}).")
     add("")
     add("The release-cycle read needs the bench reference on IREF, or a reference that holds at least as "
         "much charge on the pin. The bench reference is a pfet_01v8 cascode mirror, 8/1 under 32/0.5 on each "

@@ -118,7 +118,7 @@ With the bench reference on IREF, the first read after a power-down can be the r
 | PCH, pair restored and equalized | from PD's fall to 2.0 ns |
 | Split from the word line or the split drivers | up to 5.0 ns |
 | SAE rises, latch clock follows | 6.0 ns |
-| DOUT valid | 7.6 ns at the latest (SAE plus sense_delay's 1.534 ns) |
+| DOUT valid | 7.6 ns at the latest (SAE plus sense_delay's 1.534 ns, analog top extracted, the CI run named under Results) |
 | READY at the pin | before E1 |
 
 ## Bias start

@@ -56,7 +56,7 @@ The input-referred offset of each of the 30 mismatch samples at tt is found by b
 
 The first read after a power-down is the read of the release cycle, whose rising CLK edge (E0) launches PD's fall 0.1 to 1.0 ns later. PCH precharges the pair from 0 to 2 ns, the split builds from 2.5 ns, and SAE rises at 6.0 ns of that same cycle. The latch clock follows SAE once the sequencer's reset is released (SEQ_RST_N), never waiting for READY. READY rises at the falling CLK edge of the release cycle and is budgeted to reach the pin before E1. It only tells your controller that the macro is awake. With the bench reference on IREF, or a reference that holds at least as much charge on the pin, you can start the first read at E0 or at any later edge. With a bare current source and little capacitance on IREF, the release-cycle read fails: a 0 can read as a 1, and a 1 comes late (seen in ngspice runs outside the benches; every bench feeds IREF from the bench reference). With such a source, start the first read at E1; the stretch row wake_up_stretch is then missed.
 
-The waveform below starts from the settled power-down state at tt, releases PD 1.0 ns after E0, reads a 60 mV split of a 1 in the release cycle and of a 0 in the next cycle, and then only precharges, so that the bias settles (the wake_trace bench, sequencer as kit cells on VDDS, extracted, the datasheet's own `signoff sim` runs of commit 856c2c4 on 2026-12-26 06:13). DOUT of the first read is valid 5.84 ns after the release, and both reads were correct. At worst, the wake_up row gives 6.288 ns at ss_cold, PD 1.0 ns after E0 (wake_read). The release-cycle read's DOUT comes a fixed time after E0 (7.29 ns in wake_read and 7.29 ns in the standby bench, each at its worst corner), so an earlier fall of PD lengthens the wake-up: the standby bench, which releases PD at the start of the window, gives 7.189 ns at ss_cold, PD 0.1 ns after E0 (wake_up_kit_cells), the worst wake-up over PD's launch window (the .ci/run of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores).
+The waveform below starts from the settled power-down state at tt, releases PD 1.0 ns after E0, reads a 60 mV split of a 1 in the release cycle and of a 0 in the next cycle, and then only precharges, so that the bias settles (the wake_trace bench, sequencer as kit cells on VDDS, extracted, the datasheet's own `signoff sim` runs of commit 856c2c4 on 2026-12-26 06:13). DOUT of the first read is valid 5.84 ns after the release, and both reads were correct. At worst, the wake_up row gives 6.288 ns at ss_cold, PD 1.0 ns after E0 (wake_read). The release-cycle read's DOUT comes a fixed time after E0 (7.29 ns in wake_read and 7.29 ns in the standby bench, each at its worst corner), so an earlier fall of PD lengthens the wake-up: the standby bench, which releases PD at the start of the window, gives 7.189 ns at ss_cold, PD 0.1 ns after E0 (wake_up_kit_cells), the worst wake-up over PD's launch window (extracted, the .ci/run of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores).
 
 The release-cycle read needs the bench reference on IREF, or a reference that holds at least as much charge on the pin. The bench reference is a pfet_01v8 cascode mirror, 8/1 under 32/0.5 on each side, with 50 fF on its output. Its source keeps running while PD is high, so its output rests at VDD while only the macro's switch opens the pin, and at the release that charge starts the bias (see Bias start-up). The table gives the current that then enters IREF in each of the first 5 ns after PD's fall, against its settled value (the bias_start bench, extracted, the .ci/run of commit de92b1a on a clean clone with an empty HOME on 2026-12-26, which took 785 s on 8 cores).
 
