@@ -61,7 +61,7 @@ The run behind this table and `doc/datasheet.md` is the `.ci/run` of commit de92
 | core_decision_errors | project | Wrong decisions of sa_core alone at a 60 mV input of each polarity | at most 0 decisions | 0 decisions | tt | extracted | sa_core | met |
 <!-- end of results table -->
 
-Later clean-clone `.ci/run`s of eaf4c50 (empty HOME, 791 s on 8 cores) and of 45f67a5 (empty HOME, 1174 s on 8 cores), whose changes since de92b1a are documents, tests, the datasheet generator and the two refactors named above, each ended SIGNOFF PASS for all three configurations with the same figures at the precision signoff prints (offset sigma 4.2364 mV, reference_start 36.532 ns, bias_start 37.666%).
+Later clean-clone `.ci/run`s of eaf4c50 (empty HOME, 791 s on 8 cores), of 45f67a5 (empty HOME, 1174 s on 8 cores) and of 80d1dfc (empty HOME, 1337 s on 8 cores), whose changes since de92b1a are documents, tests, the datasheet generator and the two refactors named above, each ended SIGNOFF PASS for all three configurations with the same figures at the precision signoff prints (offset sigma 4.2364 mV, reference_start 36.532 ns, bias_start 37.666%).
 
 Every bench that instantiates sa_core (preamplifier and StrongARM) simulates it from its extracted layout (Magic, capacitance only), and the other blocks (bias, precharge, output latch, control) from their schematics with estimated wire loads, since the plan draws only the core. Such a figure is marked extracted. signoff labels these rows "met on the schematic", since the blocks around the core have no layout. The rows model_delay and model_sense_delay are judged on the real-number model (source model), logic_bench on the RTL in Icarus and the logic_flow rows on the routed sequencer (source flow).
 
